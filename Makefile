@@ -1,0 +1,54 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/moundpump.toml
+CORNER ?= tt
+SEEDS ?= 20
+CONTROL := build/control/control.sp
+
+.PHONY: all rtl gmid sim corners mc trim trim-read layout model datasheet test clean
+
+all: rtl
+
+rtl: $(CONTROL)
+
+$(CONTROL): rtl/control.sv synth/control.tcl moundpump/spice_netlist.py
+	mkdir -p build/control
+	TMPDIR=/tmp yosys -q -c synth/control.tcl -l build/control/synth.log
+	$(PYTHON) -m moundpump.spice_netlist build/control/control.v $@ --ports "CK RSTB ABOVE LOW BASE BOOST RDY"
+
+gmid:
+	$(PYTHON) -m moundpump.gmid
+
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) sim --corner $(CORNER)
+
+corners: rtl
+	mkdir -p doc/results
+	$(SIGNOFF) sim $(CONFIG) sim heavy --corner tt,ss,ff --at vdd=1.1,1.3 | tee doc/results/corners_vdd.txt
+	$(SIGNOFF) sim $(CONFIG) sim heavy --corner tt,ss,ff --at temp=-20,85 | tee doc/results/corners_temp.txt
+
+mc: rtl
+	mkdir -p doc/results
+	$(SIGNOFF) sim $(CONFIG) sim --corner tt --samples $(SEEDS) | tee doc/results/mc.txt
+
+trim: rtl
+	mkdir -p doc/results
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss,ff --samples $(SEEDS) | tee doc/results/trim.txt
+
+trim-read:
+	@$(PYTHON) -m moundpump.trim --vout "$(VOUT)" --codes "$(CODES)"
+
+layout model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+test: rtl
+	$(PYTHON) -m pytest -q
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

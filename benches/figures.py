@@ -1,0 +1,110 @@
+"""Figures of the whole-pump benches, read from the waveforms each deck writes."""
+
+import os
+import sys
+
+import numpy as np
+
+from moundpump import measure
+
+T_ENABLE = 1e-6
+T_RESET_RELEASE = 0.3e-6
+
+
+def doubler_pairs(slice_index, stage):
+    """Forward-bias pairs (anode, cathode) of one doubler stage: PMOS p+ over WELL, n+ under PWELL."""
+    prefix = f"v(xpump.xs{slice_index}.xstage{stage}"
+    a, b, well, pwell = (f"{prefix}.{node})" for node in ("a", "b", "well", "pwell"))
+    stage_in, stage_out = (("v(xpump.vin)", "v(xpump.mid)") if stage == 1
+                           else ("v(xpump.mid)", "v(vhv)"))
+    pmos = [(a, well), (b, well), (stage_out, well)]
+    nmos = [(pwell, a), (pwell, b), (pwell, stage_in), (pwell, well)]
+    return pmos, nmos
+
+
+def all_pairs():
+    pmos = [("v(xpump.vin)", "v(vdd)"), ("v(xpump.vddsw)", "v(vdd)")]
+    nmos = []
+    for slice_index in range(4):
+        for stage in (1, 2):
+            p, n = doubler_pairs(slice_index, stage)
+            pmos += p
+            nmos += n
+    return pmos, nmos
+
+
+def regulation(waves, t0, t1):
+    t = waves["time"]
+    vhv = waves["v(vhv)"]
+    p_out = vhv * waves["i(vload_sense)"]
+    p_in = -waves["v(vdd)"] * waves["i(vsupply)"]
+    return {
+        "vhv_mean_v": measure.window_mean(t, vhv, t0, t1),
+        "ripple_mv": 1e3 * measure.peak_to_peak(t, vhv, t0, t1),
+        "efficiency_pct": measure.efficiency_percent(t, p_out, p_in, t0, t1),
+    }
+
+
+def forward(waves, t0, t1):
+    pmos, nmos = all_pairs()
+    vfwd, _ = measure.forward_bias(waves, pmos, t0, t1)
+    vfwd_n, _ = measure.forward_bias(waves, nmos, t0, t1)
+    return vfwd, vfwd_n
+
+
+def sim(waves):
+    t = waves["time"]
+    figures = regulation(waves, t[-1] - 5e-6, t[-1])
+    figures["t_settle_us"] = 1e6 * measure.settle_time(t, waves["v(vhv)"], T_ENABLE)
+    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t[-1])
+    return figures
+
+
+def step(waves):
+    t = waves["time"]
+    t_step, t_release, t_disable = 2e-6, 5e-6, 7e-6
+    figures = {}
+    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t_disable)
+    vhv = waves["v(vhv)"]
+    before = measure.window_mean(t, vhv, t_step - 1e-6, t_step)
+    inside = (t >= t_step) & (t <= t_release)
+    figures["droop_mv"] = 1e3 * (before - float(np.min(vhv[inside])))
+    pmos, _ = all_pairs()
+    figures["vfwd_disable_v"], _ = measure.forward_bias(waves, pmos, t_disable, t[-1])
+    return figures
+
+
+def noload(waves):
+    t = waves["time"]
+    current = -measure.window_mean(t, waves["i(vsupply)"], T_RESET_RELEASE, t[-1])
+    return {"idd_ua": 1e6 * current}
+
+
+def off(waves):
+    t = waves["time"]
+    current = -measure.window_mean(t, waves["i(vsupply)"], t[-1] - 2e-6, t[-1])
+    return {"idd_na": 1e9 * current}
+
+
+def heavy(waves):
+    t = waves["time"]
+    return {"vhv_mean_v": measure.window_mean(t, waves["v(vhv)"], t[-1] - 2e-6, t[-1])}
+
+
+BENCHES = {"sim": sim, "step": step, "noload": noload, "off": off, "heavy": heavy}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: figures.py {{{'|'.join(BENCHES)}}}")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves = measure.read_waves(os.path.join(folder, f"{bench}.txt"))
+    for name, value in BENCHES[bench](waves).items():
+        if not np.isfinite(value):
+            sys.exit(f"{bench}: {name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,21 @@
+moundpump 0 to 100 uA load step, its release, then disable with the rail charged
+.param code=8 iload=100u offset=0.03
+.include "$ROOT/cells/moundpump.sp"
+.include "$ROOT/benches/fixture.sp"
+.include "$ROOT/benches/regulating.sp"
+
+* enabled from the start, load step at 2 us, release at 5 us, disable at 7 us
+venable en_source 0 pwl(0 {vdd} 7u {vdd} 7.0002u 0)
+renable en_source en 50
+vload load_enable 0 pwl(0 0 2u 0 2.0002u 1 5u 1 5.0002u 0)
+
+.options method=trap
+.control
+set num_threads=1
+tran 0.2n 10u uic
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vhv) v(vdd) i(vsupply) i(vload_sense) v(xpump.vin) v(xpump.mid) v(xpump.vddsw) v(xpump.xs0.xstage1.a) v(xpump.xs0.xstage1.b) v(xpump.xs0.xstage1.well) v(xpump.xs0.xstage1.pwell) v(xpump.xs0.xstage2.a) v(xpump.xs0.xstage2.b) v(xpump.xs0.xstage2.well) v(xpump.xs0.xstage2.pwell) v(xpump.xs1.xstage1.a) v(xpump.xs1.xstage1.b) v(xpump.xs1.xstage1.well) v(xpump.xs1.xstage1.pwell) v(xpump.xs1.xstage2.a) v(xpump.xs1.xstage2.b) v(xpump.xs1.xstage2.well) v(xpump.xs1.xstage2.pwell) v(xpump.xs2.xstage1.a) v(xpump.xs2.xstage1.b) v(xpump.xs2.xstage1.well) v(xpump.xs2.xstage1.pwell) v(xpump.xs2.xstage2.a) v(xpump.xs2.xstage2.b) v(xpump.xs2.xstage2.well) v(xpump.xs2.xstage2.pwell) v(xpump.xs3.xstage1.a) v(xpump.xs3.xstage1.b) v(xpump.xs3.xstage1.well) v(xpump.xs3.xstage1.pwell) v(xpump.xs3.xstage2.a) v(xpump.xs3.xstage2.b) v(xpump.xs3.xstage2.well) v(xpump.xs3.xstage2.pwell)
+rusage time
+.endc
+.end

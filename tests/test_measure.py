@@ -1,0 +1,276 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moundpump.measure import (
+    crossing_levels,
+    efficiency_percent,
+    forward_bias,
+    peak_to_peak,
+    read_waves,
+    settle_time,
+    shoot_through,
+    window_mean,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# read_waves
+
+def test_read_waves_case_file():
+    waves = read_waves(CASES / "waves_small.txt")
+    assert list(waves) == ["time", "v(a)", "v(b)", "i(vx)"]
+    assert waves["time"] == pytest.approx([0, 1e-9, 2e-9, 3e-9, 4e-9])
+    assert waves["v(a)"] == pytest.approx([0, 0.3, 0.6, 0.9, 1.2])
+    assert waves["v(b)"] == pytest.approx([1.2, 0.9, 0.6, 0.3, 0.0])
+    assert waves["i(vx)"] == pytest.approx([-1e-4, 0, 1e-4, 2e-4, 3e-4])
+
+
+def test_read_waves_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no such"):
+        read_waves(tmp_path / "absent.txt")
+
+
+def test_read_waves_missing_column(tmp_path):
+    path = write(tmp_path / "short.txt", " time v(a) v(b)\n 0 0 1\n 1e-9 0.5\n 2e-9 1 0\n")
+    with pytest.raises(ValueError, match="2 values for 3 columns"):
+        read_waves(path)
+
+
+def test_read_waves_unparsed_line(tmp_path):
+    path = write(tmp_path / "garbled.txt", " time v(a)\n 0 0\n 1e-9 0.5\n Note: simulation interrupted\n")
+    with pytest.raises(ValueError):
+        read_waves(path)
+
+
+def test_read_waves_unreadable_number(tmp_path):
+    path = write(tmp_path / "garbled.txt", " time v(a)\n 0 0\n 1e-9 0.5x\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        read_waves(path)
+
+
+def test_read_waves_nan(tmp_path):
+    path = write(tmp_path / "nan.txt", " time v(a)\n 0 0\n 1e-9 nan\n 2e-9 1\n")
+    with pytest.raises(ValueError, match="non-finite"):
+        read_waves(path)
+
+
+def test_read_waves_empty(tmp_path):
+    with pytest.raises(ValueError):
+        read_waves(write(tmp_path / "empty.txt", ""))
+
+
+def test_read_waves_header_only(tmp_path):
+    with pytest.raises(ValueError):
+        read_waves(write(tmp_path / "header.txt", " time v(a)\n"))
+
+
+# window_mean
+
+def test_window_mean_ramp_with_interpolated_ends():
+    t = np.linspace(0, 1, 11)
+    assert window_mean(t, t, 0.25, 0.65) == pytest.approx(0.45)
+
+
+def test_window_mean_quarter_duty():
+    t = np.linspace(0, 4e-6, 40001)
+    y = np.where((t % 100e-9) < 25e-9, 3.0, 0.0)
+    assert window_mean(t, y, 1e-6, 3e-6) == pytest.approx(0.75, rel=2e-3)
+
+
+def test_window_mean_sign():
+    t = np.linspace(0, 1, 101)
+    assert window_mean(t, -2 * t, 0, 1) == pytest.approx(-1.0)
+
+
+def test_window_mean_outside_data():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        window_mean(t, t, 0.5, 1.5)
+    with pytest.raises(ValueError):
+        window_mean(t, t, 0.6, 0.4)
+
+
+def test_window_mean_nan():
+    t = np.linspace(0, 1, 11)
+    y = t.copy()
+    y[3] = np.nan
+    with pytest.raises(ValueError):
+        window_mean(t, y, 0, 1)
+
+
+# peak_to_peak
+
+def test_peak_to_peak_sine():
+    t = np.linspace(0, 1e-6, 10001)
+    y = 3.0 + 0.075 * np.sin(2 * np.pi * 10e6 * t)
+    assert peak_to_peak(t, y, 0.2e-6, 0.8e-6) == pytest.approx(0.150, rel=1e-3)
+
+
+def test_peak_to_peak_ignores_outside_window():
+    t = np.linspace(0, 1, 1001)
+    y = np.where(t < 0.1, 5.0, 0.2 * t)
+    assert peak_to_peak(t, y, 0.5, 1.0) == pytest.approx(0.1)
+
+
+# settle_time
+
+def step_with_ripple(t_edge, t_step, end=30e-6):
+    t = np.arange(0, end, 1e-9)
+    y = np.where(t >= t_step, 3.0, 0.0) + 0.05 * np.sin(2 * np.pi * 10e6 * t)
+    return t, y
+
+
+def test_settle_time_step():
+    # a step 3 us after the edge enters the 2 % band of a 1 us trailing mean 0.98 us later
+    t, y = step_with_ripple(1e-6, 4e-6)
+    assert settle_time(t, y, 1e-6) == pytest.approx(3.98e-6, abs=5e-9)
+
+
+def test_settle_time_counts_a_late_excursion():
+    t, y = step_with_ripple(1e-6, 4e-6)
+    y = np.where((t > 12e-6) & (t < 12.5e-6), 2.0, y)
+    # mean over the dip is 2.5 V at worst, back within 2 % once 0.5 us of it leaves the window
+    expected = 12.5e-6 + 1e-6 - (0.02 * 3.0 / 1.0) * 1e-6 - 1e-6
+    assert settle_time(t, y, 1e-6) == pytest.approx(expected, abs=5e-9)
+
+
+def test_settle_time_already_settled():
+    t = np.arange(0, 20e-6, 1e-9)
+    y = np.full_like(t, 3.0)
+    assert settle_time(t, y, 2e-6) == pytest.approx(0.0)
+
+
+def test_settle_time_never_settles():
+    t = np.arange(0, 20e-6, 1e-9)
+    y = np.where(t > 19.9e-6, 0.0, 3.0)
+    with pytest.raises(ValueError):
+        settle_time(t, y, 1e-6)
+
+
+def test_settle_time_edge_too_late():
+    t = np.arange(0, 8e-6, 1e-9)
+    with pytest.raises(ValueError):
+        settle_time(t, np.ones_like(t), 4e-6)
+
+
+# efficiency_percent
+
+def test_efficiency_percent():
+    t = np.linspace(0, 1e-6, 101)
+    p_out = np.full_like(t, 150e-6)
+    p_in = np.full_like(t, 300e-6) + 50e-6 * np.sin(2 * np.pi * 10e6 * t)
+    assert efficiency_percent(t, p_out, p_in, 0, 1e-6) == pytest.approx(50.0, rel=1e-3)
+    assert efficiency_percent(t, p_in, p_out, 0, 1e-6) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_efficiency_percent_no_input_power():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        efficiency_percent(t, np.ones_like(t), -np.ones_like(t), 0, 1e-6)
+
+
+# forward_bias
+
+@pytest.fixture
+def junctions():
+    t = np.linspace(0, 1e-6, 1001)
+    pulse = np.exp(-(((t - 0.5e-6) / 20e-9) ** 2))
+    return {
+        "time": t,
+        "v(p1)": 1.0 + 0.10 * pulse,
+        "v(p2)": 1.0 + 0.35 * pulse,
+        "v(p3)": 1.0 - 0.20 * pulse,
+        "v(well)": np.full_like(t, 1.0),
+        "v(early)": np.where(t < 0.1e-6, 2.0, 0.0),
+    }
+
+
+def test_forward_bias_both_orders(junctions):
+    pairs = [("v(p1)", "v(well)"), ("v(p2)", "v(well)"), ("v(p3)", "v(well)")]
+    for order in (pairs, pairs[::-1]):
+        value, pair = forward_bias(junctions, order, 0.2e-6, 0.9e-6)
+        assert value == pytest.approx(0.35, abs=1e-6)
+        assert pair == ("v(p2)", "v(well)")
+
+
+def test_forward_bias_sign(junctions):
+    value, pair = forward_bias(junctions, [("v(well)", "v(p3)"), ("v(well)", "v(p2)")], 0.2e-6, 0.9e-6)
+    assert value == pytest.approx(0.20, abs=1e-6)
+    assert pair == ("v(well)", "v(p3)")
+
+
+def test_forward_bias_reverse_only(junctions):
+    value, _ = forward_bias(junctions, [("v(p3)", "v(well)")], 0.2e-6, 0.9e-6)
+    assert value == pytest.approx(0.0, abs=1e-6)
+
+
+def test_forward_bias_window(junctions):
+    value, _ = forward_bias(junctions, [("v(early)", "v(well)")], 0.2e-6, 0.9e-6)
+    assert value == pytest.approx(-1.0)
+
+
+def test_forward_bias_missing_column(junctions):
+    with pytest.raises(ValueError, match="v\\(absent\\)"):
+        forward_bias(junctions, [("v(p1)", "v(well)"), ("v(absent)", "v(well)")], 0.2e-6, 0.9e-6)
+
+
+# shoot_through
+
+def test_shoot_through():
+    t = np.linspace(0, 200e-9, 20001)
+    first = (t >= 10e-9) & (t < 20e-9)
+    second = (t >= 110e-9) & (t < 120e-9)
+    i_supply = np.where(first | second, 1e-3, 0.0)
+    i_out = np.where(first, 0.6e-3, 0.0) + np.where(second, -0.3e-3, 0.0)
+    charges = shoot_through(t, i_supply, i_out, [(0, 100e-9), (100e-9, 200e-9)])
+    assert charges[0] == pytest.approx(4e-12, rel=2e-3)
+    assert charges[1] == pytest.approx(10e-12, rel=2e-3)
+
+
+def test_shoot_through_window_outside_data():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        shoot_through(t, np.ones_like(t), np.ones_like(t), [(50e-9, 150e-9)])
+
+
+# crossing_levels
+
+def crossing_waves():
+    period = 10e-9
+    t = np.linspace(0, 2 * period, 2001)
+    u = np.minimum(t, 2 * period - t) / period
+    rising = t <= period
+    va = 1.2 * u
+    vb = np.where(rising, 1.0 - 0.8 * u, 1.2 - 1.0 * u)
+    return t, va, vb
+
+
+def test_crossing_levels_known():
+    t, va, vb = crossing_waves()
+    # first crossing at u = 0.5, second at u = 1.2 / 2.2
+    levels = crossing_levels(t, va, vb, 0, 20e-9)
+    assert levels == pytest.approx([0.6, 1.2 * 1.2 / 2.2], abs=1e-9)
+
+
+def test_crossing_levels_both_orders():
+    t, va, vb = crossing_waves()
+    assert crossing_levels(t, vb, va, 0, 20e-9) == pytest.approx(crossing_levels(t, va, vb, 0, 20e-9))
+
+
+def test_crossing_levels_window():
+    t, va, vb = crossing_waves()
+    assert crossing_levels(t, va, vb, 0, 9e-9) == pytest.approx([0.6], abs=1e-9)
+    assert crossing_levels(t, va, vb, 2e-9, 4e-9) == []
+
+
+def test_crossing_levels_case_file():
+    waves = read_waves(CASES / "waves_small.txt")
+    assert crossing_levels(waves["time"], waves["v(a)"], waves["v(b)"], 0, 4e-9) == pytest.approx([0.6])
