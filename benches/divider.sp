@@ -1,18 +1,20 @@
 divider trim line, tap spacing, current and step delay
 
-.param code0=0 code1=0 code2=0 code3=1
-
 * supplies
 vsupply supply 0 {vdd}
 rsupply supply vddsw 0.5
-voutput output 0 pwl(0 3.0 1u 3.0 1.01u 3.05 3u 3.05)
+voutput output 0 pwl(0 3.0 98u 3.0 98.01u 3.05 102u 3.05)
 routput output vhv 10
 
-* trim pins
-vbit0 pin0 0 {code0*vdd}
-vbit1 pin1 0 {code1*vdd}
-vbit2 pin2 0 {code2*vdd}
-vbit3 pin3 0 {code3*vdd}
+* trim pins, code 0 for 15 us, codes 1 to 15 for 5 us each, then code 8 for the step
+vbit0 pin0 0 pwl(0 0 15u 0 15.001u {vdd} 20u {vdd} 20.001u 0 25u 0 25.001u {vdd} 30u {vdd} 30.001u 0
++ 35u 0 35.001u {vdd} 40u {vdd} 40.001u 0 45u 0 45.001u {vdd} 50u {vdd} 50.001u 0
++ 55u 0 55.001u {vdd} 60u {vdd} 60.001u 0 65u 0 65.001u {vdd} 70u {vdd} 70.001u 0
++ 75u 0 75.001u {vdd} 80u {vdd} 80.001u 0 85u 0 85.001u {vdd} 90u {vdd} 90.001u 0)
+vbit1 pin1 0 pwl(0 0 20u 0 20.001u {vdd} 30u {vdd} 30.001u 0 40u 0 40.001u {vdd} 50u {vdd} 50.001u 0
++ 60u 0 60.001u {vdd} 70u {vdd} 70.001u 0 80u 0 80.001u {vdd} 90u {vdd} 90.001u 0)
+vbit2 pin2 0 pwl(0 0 30u 0 30.001u {vdd} 50u {vdd} 50.001u 0 70u 0 70.001u {vdd} 90u {vdd} 90.001u 0)
+vbit3 pin3 0 pwl(0 0 50u 0 50.001u {vdd})
 rbit0 pin0 t0 50
 rbit1 pin1 t1 50
 rbit2 pin2 t2 50
@@ -26,28 +28,26 @@ rreference reference vrefin 10k
 xabove fb vrefin above vddsw 0 comparator
 xlow vrefin fbb low vddsw 0 comparator
 
+* The run starts from these values without an operating point, because the operating point of the string, the switch trees and both comparators failed at ss. Code 0 is held longer because the string settles from these values with about 1 us.
+.ic v(vddsw)={vdd} v(vhv)=3.0 v(fb)=0.634 v(fbb)=0.643
 .options method=gear reltol=1e-4
+.save v(vhv) v(fb) v(fbb) i(voutput)
 
 .control
 set num_threads=1
+tran 1n 102u uic
 
-* trim line, one operating point per code
+* trim line, read at the end of each code
 set bow = 0
 set gap = 1
 let code = 0
 while code < 16
-  let bit0 = code - 2 * floor(code / 2)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit3 = floor(code / 8)
-  alterparam code0 = $&bit0
-  alterparam code1 = $&bit1
-  alterparam code2 = $&bit2
-  alterparam code3 = $&bit3
-  reset
-  op
-  let trip = 0.6 * v(vhv) / v(fb)
-  let tripbelow = 0.6 * v(vhv) / v(fbb)
+  let readout = (code + 3) * 5u - 20n
+  meas tran vhvlevel find v(vhv) at=$&readout
+  meas tran fblevel find v(fb) at=$&readout
+  meas tran fbblevel find v(fbb) at=$&readout
+  let trip = 0.6 * vhvlevel / fblevel
+  let tripbelow = 0.6 * vhvlevel / fbblevel
   let deviation = abs(trip - (3.0 + 0.02 * (code - 8))) * 1000
   let spacing = (trip - tripbelow) * 1000
   echo "code $&code: vhv at fb = 0.6 v is $&trip, at fbb $&tripbelow"
@@ -69,24 +69,17 @@ echo "divider_bow_mv = $bow"
 echo "divider_gap_mv = $gap"
 
 * current and step response at code 8
-alterparam code0 = 0
-alterparam code1 = 0
-alterparam code2 = 0
-alterparam code3 = 1
-reset
-save v(vhv) v(fb) v(fbb) i(voutput)
-tran 0.5n 3u
-meas tran current find i(voutput) at=0.9u
+meas tran current find i(voutput) at=97.9u
 let current_ua = -current * 1e6
 echo "divider_current_ua = $&current_ua"
-meas tran fbstart find v(fb) at=0.99u
-meas tran fbend find v(fb) at=3u
-meas tran fbbstart find v(fbb) at=0.99u
-meas tran fbbend find v(fbb) at=3u
+meas tran fbstart find v(fb) at=97.99u
+meas tran fbend find v(fb) at=101.99u
+meas tran fbbstart find v(fbb) at=97.99u
+meas tran fbbend find v(fbb) at=101.99u
 let fblevel = fbstart + 0.9 * (fbend - fbstart)
 let fbblevel = fbbstart + 0.9 * (fbbend - fbbstart)
-meas tran fbdelay trig v(vhv) val=3.025 rise=1 targ v(fb) val=$&fblevel rise=1
-meas tran fbbdelay trig v(vhv) val=3.025 rise=1 targ v(fbb) val=$&fbblevel rise=1
+meas tran fbdelay trig v(vhv) val=3.025 rise=1 td=97u targ v(fb) val=$&fblevel rise=1 td=97u
+meas tran fbbdelay trig v(vhv) val=3.025 rise=1 td=97u targ v(fbb) val=$&fbblevel rise=1 td=97u
 let delay = max(fbdelay, fbbdelay) * 1e9
 echo "divider_delay_ns = $&delay"
 .endc

@@ -54,24 +54,33 @@ def forward(waves, t0, t1):
 
 def sim(waves):
     t = waves["time"]
-    figures = regulation(waves, t[-1] - 5e-6, t[-1])
+    figures = regulation(waves, t[-1] - 4e-6, t[-1])
     figures["t_settle_us"] = 1e6 * measure.settle_time(t, waves["v(vhv)"], T_ENABLE)
     figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t[-1])
+    figures["ready_end_v"] = float(waves["v(ready)"][-1])
     return figures
 
 
 def step(waves):
     t = waves["time"]
-    t_step, t_release, t_disable = 2e-6, 5e-6, 7e-6
+    t_step, t_release, t_disable = 1e-6, 3e-6, 4.5e-6
     figures = {}
     figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t_disable)
     vhv = waves["v(vhv)"]
-    before = measure.window_mean(t, vhv, t_step - 1e-6, t_step)
+    before = measure.window_mean(t, vhv, t_step - 0.5e-6, t_step)
     inside = (t >= t_step) & (t <= t_release)
     figures["droop_mv"] = 1e3 * (before - float(np.min(vhv[inside])))
     pmos, _ = all_pairs()
     figures["vfwd_disable_v"], _ = measure.forward_bias(waves, pmos, t_disable, t[-1])
     return figures
+
+
+def ready(waves):
+    """READY while the rail is still below 90 % of its set point, which must be low."""
+    below = waves["v(vhv)"] < 0.9 * 3.0
+    if not np.any(below):
+        raise ValueError("ready: the rail was never below 90 % of its set point")
+    return {"ready_early_v": float(np.max(waves["v(ready)"][below]))}
 
 
 def noload(waves):
@@ -82,16 +91,16 @@ def noload(waves):
 
 def off(waves):
     t = waves["time"]
-    current = -measure.window_mean(t, waves["i(vsupply)"], t[-1] - 2e-6, t[-1])
+    current = -measure.window_mean(t, waves["i(vsupply)"], t[-1] - 1.5e-6, t[-1])
     return {"idd_na": 1e9 * current}
 
 
 def heavy(waves):
     t = waves["time"]
-    return {"vhv_mean_v": measure.window_mean(t, waves["v(vhv)"], t[-1] - 2e-6, t[-1])}
+    return {"vhv_mean_v": measure.window_mean(t, waves["v(vhv)"], t[-1] - 1.5e-6, t[-1])}
 
 
-BENCHES = {"sim": sim, "step": step, "noload": noload, "off": off, "heavy": heavy}
+BENCHES = {"sim": sim, "step": step, "ready": ready, "noload": noload, "off": off, "heavy": heavy}
 
 
 def main(argv):

@@ -8,10 +8,10 @@ venable en_source 0 {vdd}
 renable en_source en 50
 vload load_enable 0 1
 
-.options method=trap
+.options method=gear reltol=1e-4 vntol=1e-7
 .control
 set num_threads=1
-tran 0.2n 4u uic
+tran 0.2n 3u uic
 set wr_singlescale
 set wr_vecnames
 wrdata heavy.txt v(vhv) i(vsupply)

@@ -56,6 +56,10 @@ def main():
         lines += doubler_lines(f"{p}.xstage2", "{vstart+0.1}", "{2*vdd-0.1}", "{vdd}", 0,
                                "{vstart+0.1}", "{2*vdd-0.1}")
     lines += divider_lines()
+    lines += [
+        "* comparator bias near its diode voltage, since from 0 V its resistor takes about 2 us to reach it",
+        ".ic v(xpump.xabove.bias)=0.42 v(xpump.xlow.bias)=0.42",
+    ]
     path = pathlib.Path(__file__).with_name("regulating.sp")
     path.write_text("\n".join(lines) + "\n")
 

@@ -1,18 +1,18 @@
 moundpump regulating with no load
-.param code=8 iload=0 offset=-0.05
+.param code=8 iload=0 offset=-0.03
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/regulating.sp"
 
-* The rail starts 50 mV low, which is what the divider's 1 uA takes from 200 pF in the 10 us window, so the burst inside the window replaces at least the charge that the window draws.
+* The rail starts 30 mV low, which is what the divider's 1 uA takes from 200 pF in the 6 us window, so the burst inside the window replaces at least the charge that the window draws.
 venable en_source 0 {vdd}
 renable en_source en 50
 vload load_enable 0 0
 
-.options method=trap
+.options method=gear reltol=1e-4 vntol=1e-7
 .control
 set num_threads=1
-tran 0.2n 10u uic
+tran 0.2n 6.3u uic
 set wr_singlescale
 set wr_vecnames
 wrdata noload.txt v(vhv) i(vsupply)

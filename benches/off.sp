@@ -8,10 +8,10 @@ venable en_source 0 0
 renable en_source en 50
 vload load_enable 0 0
 
-.options method=trap
+.options method=gear reltol=1e-4 vntol=1e-7
 .control
 set num_threads=1
-tran 0.5n 4u
+tran 0.5n 3u
 set wr_singlescale
 set wr_vecnames
 wrdata off.txt v(vhv) i(vsupply)

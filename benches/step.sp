@@ -4,15 +4,15 @@ moundpump 0 to 100 uA load step, its release, then disable with the rail charged
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/regulating.sp"
 
-* enabled from the start, load step at 2 us, release at 5 us, disable at 7 us
-venable en_source 0 pwl(0 {vdd} 7u {vdd} 7.0002u 0)
+* enabled from the start, load step at 1 us, release at 3 us, disable at 4.5 us
+venable en_source 0 pwl(0 {vdd} 4.5u {vdd} 4.5002u 0)
 renable en_source en 50
-vload load_enable 0 pwl(0 0 2u 0 2.0002u 1 5u 1 5.0002u 0)
+vload load_enable 0 pwl(0 0 1u 0 1.0002u 1 3u 1 3.0002u 0)
 
-.options method=trap
+.options method=gear reltol=1e-4 vntol=1e-7
 .control
 set num_threads=1
-tran 0.2n 10u uic
+tran 0.2n 6u uic
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(vhv) v(vdd) i(vsupply) i(vload_sense) v(xpump.vin) v(xpump.mid) v(xpump.vddsw) v(xpump.xs0.xstage1.a) v(xpump.xs0.xstage1.b) v(xpump.xs0.xstage1.well) v(xpump.xs0.xstage1.pwell) v(xpump.xs0.xstage2.a) v(xpump.xs0.xstage2.b) v(xpump.xs0.xstage2.well) v(xpump.xs0.xstage2.pwell) v(xpump.xs1.xstage1.a) v(xpump.xs1.xstage1.b) v(xpump.xs1.xstage1.well) v(xpump.xs1.xstage1.pwell) v(xpump.xs1.xstage2.a) v(xpump.xs1.xstage2.b) v(xpump.xs1.xstage2.well) v(xpump.xs1.xstage2.pwell) v(xpump.xs2.xstage1.a) v(xpump.xs2.xstage1.b) v(xpump.xs2.xstage1.well) v(xpump.xs2.xstage1.pwell) v(xpump.xs2.xstage2.a) v(xpump.xs2.xstage2.b) v(xpump.xs2.xstage2.well) v(xpump.xs2.xstage2.pwell) v(xpump.xs3.xstage1.a) v(xpump.xs3.xstage1.b) v(xpump.xs3.xstage1.well) v(xpump.xs3.xstage1.pwell) v(xpump.xs3.xstage2.a) v(xpump.xs3.xstage2.b) v(xpump.xs3.xstage2.well) v(xpump.xs3.xstage2.pwell)

@@ -21,9 +21,9 @@ READ_TEMP = 27.0
 READ_CODES = (0, 15)
 NOMINAL_CODE = 8
 LOAD = 50e-6
-WINDOW = 2e-6
-STOP = 3.5e-6
-OFFSET = 0.03
+WINDOW = 1e-6
+STOP = 1.8e-6
+OFFSET = 0.09
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -48,7 +48,7 @@ def write_deck(folder):
         "venable en_source 0 {vdd}",
         "renable en_source en 50",
         "vload load_enable 0 1",
-        ".options method=trap",
+        ".options method=gear reltol=1e-4 vntol=1e-7",
         ".end",
     ]
     deck = folder / "trim.sp"

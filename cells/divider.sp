@@ -56,7 +56,7 @@ xrbottom5 bottom4 VSS VSS rhigh w=0.5u l={(0.6*rtotal/3.14/5-heads)/perlength} $
 * capacitive divider at tap 7
 * Both capacitors are set for the ratio v(7) / 0.6 v - 1 = 3.97 less the estimated parasitics at tap 7, so the taps follow a step of VHV without waiting on the 0.5 meg string impedance.
 xctop VHV tap7 cap_cmim w=16.3e-6 l=16.3e-6 $ 0.4 pf, large against the 70 ff spread along the top units
-xcbottom tap7 VSS cap_cmim w=24.5e-6 l=24.5e-6 $ 0.9 pf, ratio to xctop less about 0.7 pf of comparator inputs, switch junctions and string at tap 7 (simulated at tt)
+xcbottom tap7 VSS cap_cmim w=22e-6 l=22e-6 $ 0.73 pf, ratio to xctop less about 0.86 pf of comparator inputs, switch junctions and string at tap 7 (simulated at tt)
 
 * trim bit buffers
 xmbar0p bit0_bar T0 VDDSW VDDSW sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ static, minimum

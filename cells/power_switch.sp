@@ -60,8 +60,8 @@ xcvddsw VSS VDDSW VSS VSS sg13_lv_nmos w=500u l=8u ng=10 as=100p ad=100p ps=600u
 xmvddsw_off VDDSW ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds vddsw at vss while disabled, so the detector and the reset start from zero
 
 * vhv discharge
-xrdischarge VHV discharge VSS rhigh w=4u l=75u $ 26 kohm, about 100 ua at 3 v
-xmdischarge discharge ENB VSS VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 2 kohm at vgs 1.1 v, small against the resistor
+xrdischarge VHV discharge VSS rhigh w=4u l=42u $ 14.4 kohm, with the switch 200 pf falls from 3.0 v to 0.1 v in about 10 us at tt
+xmdischarge discharge ENB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u $ 1 kohm at vgs 1.1 v, and stays in triode at the 200 ua peak
 
 * estimated wire loads
 cwireenb ENB VSS 50f

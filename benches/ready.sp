@@ -1,0 +1,36 @@
+moundpump READY through enable and start-up with every control flop forced to one state
+.param code=8 iload=50u state=1
+.include "$ROOT/cells/moundpump.sp"
+.include "$ROOT/benches/fixture.sp"
+
+* enabled from the start, so the flops wake with the switched rail in the state given
+venable en_source 0 {vdd}
+renable en_source en 50
+vload load_enable 0 1
+
+* each flop's master and slave forced to state, with their complements
+.ic v(xpump.xcontrol.xrun_meta.net5)={state*vdd} v(xpump.xcontrol.xrun_meta.net4)={state*vdd} v(xpump.xcontrol.xrun_meta.net2)={(1-state)*vdd} v(xpump.xcontrol.xrun_meta.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xrun.net5)={state*vdd} v(xpump.xcontrol.xrun.net4)={state*vdd} v(xpump.xcontrol.xrun.net2)={(1-state)*vdd} v(xpump.xcontrol.xrun.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xbase_rise.net5)={state*vdd} v(xpump.xcontrol.xbase_rise.net4)={state*vdd} v(xpump.xcontrol.xbase_rise.net2)={(1-state)*vdd} v(xpump.xcontrol.xbase_rise.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xbase_fall.net5)={state*vdd} v(xpump.xcontrol.xbase_fall.net4)={state*vdd} v(xpump.xcontrol.xbase_fall.net2)={(1-state)*vdd} v(xpump.xcontrol.xbase_fall.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xboost_rise.net5)={state*vdd} v(xpump.xcontrol.xboost_rise.net4)={state*vdd} v(xpump.xcontrol.xboost_rise.net2)={(1-state)*vdd} v(xpump.xcontrol.xboost_rise.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xboost_fall.net5)={state*vdd} v(xpump.xcontrol.xboost_fall.net4)={state*vdd} v(xpump.xcontrol.xboost_fall.net2)={(1-state)*vdd} v(xpump.xcontrol.xboost_fall.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xpumped.net5)={state*vdd} v(xpump.xcontrol.xpumped.net4)={state*vdd} v(xpump.xcontrol.xpumped.net2)={(1-state)*vdd} v(xpump.xcontrol.xpumped.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xperiods_0.net5)={state*vdd} v(xpump.xcontrol.xperiods_0.net4)={state*vdd} v(xpump.xcontrol.xperiods_0.net2)={(1-state)*vdd} v(xpump.xcontrol.xperiods_0.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xperiods_1.net5)={state*vdd} v(xpump.xcontrol.xperiods_1.net4)={state*vdd} v(xpump.xcontrol.xperiods_1.net2)={(1-state)*vdd} v(xpump.xcontrol.xperiods_1.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xperiods_2.net5)={state*vdd} v(xpump.xcontrol.xperiods_2.net4)={state*vdd} v(xpump.xcontrol.xperiods_2.net2)={(1-state)*vdd} v(xpump.xcontrol.xperiods_2.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xperiods_3.net5)={state*vdd} v(xpump.xcontrol.xperiods_3.net4)={state*vdd} v(xpump.xcontrol.xperiods_3.net2)={(1-state)*vdd} v(xpump.xcontrol.xperiods_3.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xboost_off.net5)={state*vdd} v(xpump.xcontrol.xboost_off.net4)={state*vdd} v(xpump.xcontrol.xboost_off.net2)={(1-state)*vdd} v(xpump.xcontrol.xboost_off.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xrdy.net5)={state*vdd} v(xpump.xcontrol.xrdy.net4)={state*vdd} v(xpump.xcontrol.xrdy.net2)={(1-state)*vdd} v(xpump.xcontrol.xrdy.net6)={(1-state)*vdd}
+.ic v(xpump.xcontrol.xabove_meta.net5)={state*vdd} v(xpump.xcontrol.xabove_meta.net4)={state*vdd} v(xpump.xcontrol.xabove_meta.net2)={(1-state)*vdd} v(xpump.xcontrol.xabove_meta.net6)={(1-state)*vdd}
+
+.options method=gear reltol=1e-4 vntol=1e-7
+.control
+set num_threads=1
+tran 0.2n 1.5u uic
+set wr_singlescale
+set wr_vecnames
+wrdata ready.txt v(vhv) v(ready) v(xpump.rstb) v(xpump.vddsw)
+rusage time
+.endc
+.end
