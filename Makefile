@@ -20,7 +20,10 @@ gmid:
 	$(PYTHON) -m moundpump.gmid
 
 sim: rtl
-	$(SIGNOFF) sim $(CONFIG) sim --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) sim --corner $(CORNER) --out build/sim
+	$(PYTHON) benches/plot_startup.py build/sim/spec/sim/$(CORNER)/sim.txt build/sim/startup_$(CORNER).png \
+	  "whole pump, schematic, corner $(CORNER), 50 uA into 200 pF (make sim)"
+	@echo "plot: build/sim/startup_$(CORNER).png"
 
 corners: rtl
 	mkdir -p doc/results

@@ -9,6 +9,7 @@ from moundpump import measure
 
 T_ENABLE = 1e-6
 T_RESET_RELEASE = 0.3e-6
+C_LOAD = 200e-12
 
 
 def doubler_pairs(slice_index, stage):
@@ -65,7 +66,8 @@ def step(waves):
     t = waves["time"]
     t_step, t_release, t_disable = 1e-6, 3e-6, 4.5e-6
     figures = {}
-    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t_disable)
+    # the first microsecond is the deck's own settling from its initial state, not the load step
+    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t_step, t_disable)
     vhv = waves["v(vhv)"]
     before = measure.window_mean(t, vhv, t_step - 0.5e-6, t_step)
     inside = (t >= t_step) & (t <= t_release)
@@ -76,16 +78,24 @@ def step(waves):
 
 
 def ready(waves):
-    """READY while the rail is still below 90 % of its set point, which must be low."""
-    below = waves["v(vhv)"] < 0.9 * 3.0
+    """READY while the rail is still below 90 % of its set point, which must be low.
+
+    The first 50 ns are left out, because every node of the deck starts at 0 V there and the
+    supplies are still charging the decoupling.
+    """
+    settled = waves["time"] > 50e-9
+    below = settled & (waves["v(vhv)"] < 0.9 * 3.0)
     if not np.any(below):
         raise ValueError("ready: the rail was never below 90 % of its set point")
     return {"ready_early_v": float(np.max(waves["v(ready)"][below]))}
 
 
 def noload(waves):
+    """The burst after reset release and the idle droop after it give the long-run mean current."""
     t = waves["time"]
-    current = -measure.window_mean(t, waves["i(vsupply)"], T_RESET_RELEASE, t[-1])
+    idle = (t[-1] - 3e-6, t[-1])
+    current = measure.regulated_supply_current(
+        t, -waves["i(vsupply)"], waves["v(vhv)"], C_LOAD, (T_RESET_RELEASE, idle[0]), idle)
     return {"idd_ua": 1e6 * current}
 
 

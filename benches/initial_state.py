@@ -37,6 +37,13 @@ def divider_lines():
         share = 1 - (1 - bottom) * i / TOP_SEGMENTS
         lines.append(f".ic v(xpump.xdivider.top{i})={{vstart*{share:.6f}}}")
     lines.append(".ic v(xpump.xdivider.xctop.1)={vstart} v(xpump.xdivider.xcbottom.1)={vstart*0.6/2.98}")
+
+    # both trees and the comparator inputs they drive sit at 0.6 V once regulating
+    tree = [f"{name}_{level}{i}" for name in ("fb", "fbb") for level, count in (("a", 8), ("b", 4), ("c", 2))
+            for i in range(count)]
+    nodes = ["xpump.fb", "xpump.fbb"] + [f"xpump.xdivider.{node}" for node in tree]
+    for start in range(0, len(nodes), 6):
+        lines.append(".ic " + " ".join(f"v({node})=0.6" for node in nodes[start:start + 6]))
     return lines
 
 

@@ -4,7 +4,7 @@ moundpump regulating with no load
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/regulating.sp"
 
-* The rail starts 30 mV low, which is what the divider's 1 uA takes from 200 pF in the 6 us window, so the burst inside the window replaces at least the charge that the window draws.
+* The rail starts 30 mV low, so a burst follows reset release and the droop after it shows the current the rail draws.
 venable en_source 0 {vdd}
 renable en_source en 50
 vload load_enable 0 0

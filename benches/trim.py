@@ -21,8 +21,8 @@ READ_TEMP = 27.0
 READ_CODES = (0, 15)
 NOMINAL_CODE = 8
 LOAD = 50e-6
-WINDOW = 1e-6
-STOP = 1.8e-6
+WINDOW = 0.8e-6
+STOP = 1.5e-6
 OFFSET = 0.09
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -159,3 +159,31 @@ def crossing_levels(t, va, vb, t0, t1) -> list[float]:
         else:
             levels.append(float(aw[j + 1]))
     return levels
+
+
+def regulated_supply_current(t, i_supply, v_out, c_out, burst, idle) -> float:
+    """Long-run supply current of a pump that regulates by bursts, from one burst and one idle span.
+
+    Idle, the supply gives the quiescent current and the rail droops by the current drawn from it.
+    In the burst the pump moves charge onto the rail at a ratio of input to output charge. Over a
+    whole regulation cycle the pump must replace what the rail loses while idle, so the mean is
+    i_quiescent + ratio * i_out.
+    """
+    (b0, b1), (i0, i1) = burst, idle
+    if not b1 <= i0:
+        raise ValueError("the idle span must follow the burst")
+    i_quiescent = window_mean(t, i_supply, i0, i1)
+
+    tw, vw = _window(t, v_out, i0, i1)
+    slope = np.polyfit(tw - tw[0], vw, 1)[0]
+    i_out = -c_out * slope
+    if i_out <= 0:
+        raise ValueError("the rail does not droop while idle, so no current is drawn from it")
+
+    tb, ib = _window(t, i_supply, b0, b1)
+    q_in = _integral(tb, ib) - i_quiescent * (b1 - b0)
+    v_start, v_end = np.interp([b0, b1], t, v_out)
+    q_out = c_out * (v_end - v_start) + i_out * (b1 - b0)
+    if q_out <= 0 or q_in <= 0:
+        raise ValueError("no burst: the pump moved no charge onto the rail")
+    return i_quiescent + (q_in / q_out) * i_out

@@ -9,6 +9,7 @@ from moundpump.measure import (
     forward_bias,
     peak_to_peak,
     read_waves,
+    regulated_supply_current,
     settle_time,
     shoot_through,
     window_mean,
@@ -274,3 +275,37 @@ def test_crossing_levels_window():
 def test_crossing_levels_case_file():
     waves = read_waves(CASES / "waves_small.txt")
     assert crossing_levels(waves["time"], waves["v(a)"], waves["v(b)"], 0, 4e-9) == pytest.approx([0.6])
+
+
+def _burst_then_idle(ratio, i_quiescent, i_out, c_out=200e-12):
+    """A 1 us burst that lifts the rail by 50 mV, then 4 us of droop at i_out."""
+    t = np.linspace(0, 5e-6, 5001)
+    burst = t <= 1e-6
+    q_out = c_out * 0.05 + i_out * 1e-6
+    i_supply = np.where(burst, i_quiescent + ratio * q_out / 1e-6, i_quiescent)
+    v = np.where(burst, 3.0 + 0.05 * t / 1e-6, 3.05 - i_out * (t - 1e-6) / c_out)
+    return t, i_supply, v
+
+
+def test_regulated_supply_current_known_answer():
+    t, i_supply, v = _burst_then_idle(ratio=3.0, i_quiescent=10e-6, i_out=1e-6)
+    current = regulated_supply_current(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
+    assert current == pytest.approx(13e-6, rel=1e-3)
+
+
+def test_regulated_supply_current_scales_with_ratio():
+    t, i_supply, v = _burst_then_idle(ratio=6.0, i_quiescent=10e-6, i_out=1e-6)
+    current = regulated_supply_current(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
+    assert current == pytest.approx(16e-6, rel=1e-3)
+
+
+def test_regulated_supply_current_refuses_a_rising_idle_rail():
+    t, i_supply, v = _burst_then_idle(ratio=3.0, i_quiescent=10e-6, i_out=-1e-6)
+    with pytest.raises(ValueError):
+        regulated_supply_current(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
+
+
+def test_regulated_supply_current_refuses_swapped_spans():
+    t, i_supply, v = _burst_then_idle(ratio=3.0, i_quiescent=10e-6, i_out=1e-6)
+    with pytest.raises(ValueError):
+        regulated_supply_current(t, i_supply, v, 200e-12, (1e-6, 5e-6), (0, 1e-6))
