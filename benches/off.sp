@@ -8,7 +8,7 @@ venable en_source 0 0
 renable en_source en 50
 vload load_enable 0 0
 
-.options method=gear reltol=1e-4 vntol=1e-7
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 0.5n 3u

@@ -24,7 +24,7 @@ vload load_enable 0 1
 .ic v(xpump.xcontrol.xrdy.net5)={state*vdd} v(xpump.xcontrol.xrdy.net4)={state*vdd} v(xpump.xcontrol.xrdy.net2)={(1-state)*vdd} v(xpump.xcontrol.xrdy.net6)={(1-state)*vdd}
 .ic v(xpump.xcontrol.xabove_meta.net5)={state*vdd} v(xpump.xcontrol.xabove_meta.net4)={state*vdd} v(xpump.xcontrol.xabove_meta.net2)={(1-state)*vdd} v(xpump.xcontrol.xabove_meta.net6)={(1-state)*vdd}
 
-.options method=gear reltol=1e-4 vntol=1e-7
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 0.2n 1.5u uic

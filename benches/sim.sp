@@ -9,7 +9,7 @@ renable en_source en 50
 vload load_enable 0 pwl(0 0 1u 0 1.0002u 1)
 
 
-.options method=gear reltol=1e-4 vntol=1e-7
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 0.2n 9u uic

@@ -9,7 +9,7 @@ venable en_source 0 pwl(0 {vdd} 4.5u {vdd} 4.5002u 0)
 renable en_source en 50
 vload load_enable 0 pwl(0 0 1u 0 1.0002u 1 3u 1 3.0002u 0)
 
-.options method=gear reltol=1e-4 vntol=1e-7
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 tran 0.2n 6u uic

@@ -24,6 +24,7 @@ LOAD = 50e-6
 WINDOW = 0.8e-6
 STOP = 1.5e-6
 OFFSET = 0.09
+LARGEST_STEPS = ("1n", "0.7n", "0.45n")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -48,7 +49,7 @@ def write_deck(folder):
         "venable en_source 0 {vdd}",
         "renable en_source en 50",
         "vload load_enable 0 1",
-        ".options method=gear reltol=1e-4 vntol=1e-7",
+        ".options method=gear reltol=1e-4",
         ".end",
     ]
     deck = folder / "trim.sp"
@@ -87,22 +88,33 @@ class Session:
 
 
 def read(session, folder, name, code, vdd, temp):
-    """Regulate at one code, supply and temperature and return the window figures."""
+    """Regulate at one code, supply and temperature and return the window figures.
+
+    A read that stops with "timestep too small" after a clock edge is run again with a smaller
+    largest step, at most three attempts, in the same session and so on the same sample.
+    """
     waves_file = folder / f"{name}.txt"
-    output = session.send([
-        f"alterparam code={code}",
-        f"alterparam vdd={vdd}",
-        "reset",
-        f"option temp={temp}",
-        f"tran 0.2n {STOP} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {waves_file.name} v(vhv) v(vdd) i(vsupply) i(vload_sense)",
-        "destroy all",
-    ])
-    failed = [line for line in output if "error" in line.lower() or "aborted" in line.lower()]
-    if failed:
-        raise RuntimeError(f"{name}: {failed[0].strip()}")
+    for largest_step in LARGEST_STEPS:
+        output = session.send([
+            f"alterparam code={code}",
+            f"alterparam vdd={vdd}",
+            "reset",
+            f"option temp={temp}",
+            f"tran 0.2n {STOP} 0 {largest_step} uic",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {waves_file.name} v(vhv) v(vdd) i(vsupply) i(vload_sense)",
+            "destroy all",
+        ])
+        stopped = [line for line in output if "timestep too small" in line.lower() or "aborted" in line.lower()]
+        broken = [line for line in output if line.lstrip().lower().startswith(("error", "fatal"))]
+        if broken and not stopped:
+            raise RuntimeError(f"{name}: {broken[0].strip()}")
+        if not stopped:
+            break
+        print(f"{name}: largest step {largest_step} stopped early", file=sys.stderr)
+    else:
+        raise RuntimeError(f"{name}: every attempt stopped with timestep too small")
     waves = measure.read_waves(waves_file)
     t = waves["time"]
     t0, t1 = t[-1] - WINDOW, t[-1]

@@ -27,9 +27,7 @@ xselect_pb b a well well sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.
 xselect_na a b pwell pwell sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xselect_nb b a pwell pwell sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * the isolbox is drawn tight around the four nmos, since its junction couples the falling p-well into the rising well
-xisolation pwell_contact well VSS isolbox w=16e-6 l=14e-6
-* estimated p-well resistance from the NMOS bulks to the isolbox junction; without it the kit's isolbox diodes stall the whole-pump transient
-rpwell_contact pwell pwell_contact 1k
+xisolation pwell well VSS isolbox w=16e-6 l=14e-6
 
 * well pre-bias
 * a minimum follower holds the well near VDD - Vth before the first plate edge and turns off once the selector lifts the well above VDD

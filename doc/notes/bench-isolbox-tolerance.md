@@ -1,5 +1,5 @@
-# Whole-pump runs stalled at the isolbox with a loose tolerance
+# Whole-pump runs stop at a clock edge
 
-With `reltol` at 1e-3 or 3e-4, with gear or trapezoidal integration, the whole-pump transient stopped with "timestep too small" blamed on the kit's isolbox diode `dinner` of slice 0, a few nanoseconds after the control logic left reset. The nodes around that diode were static at the time. The same deck with the isolbox removed from a test copy ran through, so the kit's isolbox diode model is what stalls the step control under a large disturbance elsewhere.
+The whole-pump transient stops now and then with "timestep too small", a nanosecond or two after a clock edge while the nodes around the reported device are static. The reported device is most often a diode of the kit's isolbox in slice 0, stage 1 (`dinner`, sometimes `dinrevl` or `dincaparea`), and in a test copy without the isolbox the same deck stopped at a later edge with "trouble with node vdd", so the isolbox is where the failure shows and not its cause. Gear and trapezoidal integration, `reltol` from 1e-3 to 1e-4, `vntol=1e-7`, `abstol=1e-14`, `gmin` up to 1e-8, `itl4=100`, KLU and a largest step of 0.2 to 1 ns each moved the stop or let one run through it, and none removed it. The isolbox alone under fast edges converged.
 
-The benches therefore run gear with `reltol=1e-4`, as the kit's own notes suggest. The looser tolerance would have saved only about a quarter of the CPU time, since the cost is set by the number of devices evaluated at every clock edge.
+The whole-pump benches therefore run through `benches/pump_run.py` and the trim bench's own session, which run a stopped transient again with a smaller largest step (1, 0.7 and 0.45 ns), at most three attempts, and fail if all three stop. Each run prints how many attempts it took. The cause is still open, and a run that needs all three attempts costs three times the CPU time.
