@@ -12,7 +12,7 @@ vload load_enable 0 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.2n 6.3u uic
+tran 0.2n 4.3u uic
 set wr_singlescale
 set wr_vecnames
 wrdata noload.txt v(vhv) i(vsupply)
