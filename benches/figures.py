@@ -1,8 +1,5 @@
 """Figures of the whole-pump benches, read from the waveforms each deck writes."""
 
-import os
-import sys
-
 import numpy as np
 
 from moundpump import measure
@@ -111,19 +108,3 @@ def heavy(waves):
 
 
 BENCHES = {"sim": sim, "step": step, "ready": ready, "noload": noload, "off": off, "heavy": heavy}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: figures.py {{{'|'.join(BENCHES)}}}")
-    bench = argv[1]
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    waves = measure.read_waves(os.path.join(folder, f"{bench}.txt"))
-    for name, value in BENCHES[bench](waves).items():
-        if not np.isfinite(value):
-            sys.exit(f"{bench}: {name} is not finite")
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv)

@@ -25,67 +25,67 @@ First review
      - critical
      - Each stage's plates come from one phase and its complement through matched drivers and cross at mid-swing; the non-overlap lives inside each driver, whose plate floats in the dead time.
      - driver bench (driver_dead_time, driver_crossing_low and _high, driver_shoot_through) at every corner; sim (efficiency_pct, vfwd_max_v)
-     - @R1@
+     - Driver bench, tt, ss and ff: dead time 1.92, 2.22 and 1.83 ns, plates cross at 49 to 52 % of VDD, shoot-through at most 0.21 pC a stroke. The efficiency of the whole pump at start-up has no figure yet, because the sim run stops (see the note on runs stopping at a clock edge).
    * - 2
      - Enable at tt: the base slice lifts MID while parked slices sit low, and a first stroke needs a threshold of selector drive, so a p+ terminal leads its well by more than 0.3 V.
      - major
      - All four slices run from the first edge (boost latch set at reset release), each WELL is pre-biased from VDD by an HV NMOS follower, and the driver's last stage turns on slowly so plates slew at about 1.6 V/ns.
      - sim (vfwd_max_v over every PMOS of every slice and the power switch) at every corner
-     - @R2@
+     - Slice bench (one slice, start-up into 200 pF): 0.21, 0.29 and 0.21 V at tt, ss and ff, the ss figure at the enable edge. The whole-pump sim run stops before start-up completes, so fwd_startup has no figure and is listed.
    * - 3
      - tt, 0.5 us after enable: a p-well tied to IN forward-biases into the stage-2 low node and into its own n-well.
      - major
      - PWELL follows min(a, b) through a mirrored HV NMOS selector inside the isolbox, whose n-well is WELL.
      - sim and step (vfwd_n_max_v, printed beside vfwd_max_v)
-     - @R3@
+     - Slice bench: 0.30, 0.34 and 0.28 V at tt, ss and ff, the worst at the enable edge (the ss figure is over 0.3 V and is a second figure only). Step bench at tt in a run before the last change of the initial state: 0.10 V during the load step and its release.
    * - 4
      - EN falls with VHV at 3.0 V: the plates come to rest low and the selectors pull WELL to MID under the charged rail.
      - major
      - The plates rest where the clock stopped, and a resistor-limited HV NMOS discharges VHV in about 10 us.
      - step (vfwd_disable_v); power_switch bench (vhv_discharge_us)
-     - @R4@
+     - Step bench at tt in the same earlier run: 0.004 V after EN falls. Power switch bench: 200 pF from 3.0 V under 0.1 V in 10.1, 14.0 and 6.7 us at tt, ss and ff.
    * - 5
      - EN low at 85 C with CLK running: the logic takes every clock edge, about 1 uA from VDD.
      - major
      - CLK passes one always-on gate with EN, and the logic runs from VDDSW.
      - off (idd_na) at every corner with CLK running
-     - @R5@
+     - Off bench at ff, 85 C, with CLK running: 163 nA against 200 nA (signoff sim off --corner ff).
    * - 6
      - ff 1.3 V 85 C: LV drivers and logic leak about 1.4 uA with EN low.
      - major
      - Logic, clock generators, driver chains, divider gates and comparators run from VDDSW behind an HV PMOS switch; each driver's last stage takes VDD through its own HV PMOS; the always-on gates are HV devices.
      - off (idd_na) at every corner; sim at ss (efficiency_pct)
-     - @R6@
+     - As for finding 5. The ss efficiency of the whole pump has no figure yet, because the sim run at ss stops.
    * - 7
      - tt, 50 uA: a cycle-count boost joins every burst, so ripple reaches 160 to 190 mV and the mean moves between read and verify.
      - major
      - A second comparator on a tap 40 mV lower sets a boost latch that ABOVE clears; the clock gates stop on the first edge of either polarity.
      - trim (vhv_mean_v, ripple_mv) at every corner with 5 samples
-     - @R7@
+     - Trim bench at tt: the one sample whose reads all completed read 2.817 V at code 0 and 3.130 V at code 15, chose code 9 and verified at 3.007 V with 53 mV of ripple. Its efficiency figure of 99 % is not a result, because a 0.5 us window is shorter than a regulation cycle and counts energy that the rail gives back. The other samples stopped in one read and are listed.
    * - 8
      - Swapped, equal or missing tester readings give a valid-looking code.
      - major
      - The trim routine refuses a missing, non-finite or out-of-range reading, two readings at one code, a slope outside 10 to 30 mV a code, and a predicted VHV outside the window, and accepts either order.
      - tests/test_trim.py
-     - @R8@
+     - All trim tests pass in make test.
    * - 9
      - Equal tap resistors make VHV hyperbolic in the code, a 7.5 mV bow.
      - minor
      - Graded taps, so VHV = 3.00 + 0.02 (k - 8) V at nominal.
      - divider bench (divider_bow) at every corner
-     - @R9@
+     - Divider bench: 0.16, 0.78 and 2.56 mV at tt, ss and ff against the 5 mV share of the trim budget.
    * - 10
      - ss with 12 to 15 pF flying capacitors: Rout in the slow-switching limit is at least 1.85 kOhm, so 1.5 kOhm cannot be met.
      - minor
      - The budget is restated at about 2.2 kOhm, four slices giving 80 uA at 3.05 V, with a MIM area of 160,000 um2.
      - heavy (vhv_mean_v) at every corner; slice bench (current_3v0_ua)
-     - @R10@
+     - Slice bench: one slice sources 78 uA at 3.0 V at tt and 29 uA at ss, so four slices give about 117 uA at ss. The heavy bench stopped on all three attempts at tt and has no figure.
    * - 11
      - About 69 whole-pump transients at 2 to 8 minutes each exceed the CI time.
      - major
      - Benches that start in regulation begin from a generated initial state, the trim bench reads in short windows in one ngspice session a sample, and the CPU time is recorded.
      - CPU time of one sim run and the CI wall time, in the README
-     - @R11@
+     - About 210 s of one thread for each whole-pump microsecond at tt. The CI wall time is in the README.
 
 Second review
 -------------
@@ -105,16 +105,16 @@ Second review
      - major
      - The boost latch is also set when BASE has run 16 clock periods without ABOVE.
      - control logic, checked at transistor level in a scratch deck of the synthesised netlist; a trim verify run at the supply where one slice just carries 50 uA is not built yet and is listed
-     - @S1@
+     - Transistor-level check of the synthesised control logic at tt, ss and ff: BOOST joins 16 periods after a restart without ABOVE. The verify run at the low supply is listed.
    * - S2
      - ff, 50 uA: restart droop uses most of the boost gap, so a part with a 2 sigma offset sets the boost latch in ordinary regulation and ripple passes 150 mV.
      - major
      - After start-up LOW sets the boost latch only if it is still asserted one full clock period after BASE has restarted.
      - control logic in the scratch deck; trim (ripple_mv) at ff with 5 samples
-     - @S2@
+     - Same check: a brief LOW at a restart does not set boost, and LOW held one period after a restart does.
    * - S3
      - Control is released from reset while VDDSW is still near 0 V, so READY can wake up high at VHV = 0 V.
      - major
      - power_switch drives an always-on active-low RSTB, released after VDDSW is up and delayed by about 250 ns, and READY is gated with EN in the always-on domain.
      - power_switch bench (reset_after_switched_rail); ready bench with every control flop forced to 0 and to 1 (ready_reset)
-     - @S3@
+     - Power switch bench: RSTB rises 222, 466 and 138 ns after VDDSW is within 10 % of VDD at tt, ss and ff (first cut of the block). The ready bench stopped on all three attempts at tt with the flops forced to 1 and is listed.

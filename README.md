@@ -41,7 +41,31 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-@RESULTS@
+This is the first cut: every block is transistors on the kit, and the whole pump runs in ngspice with the synthesised control logic at transistor level. All figures come from schematic simulation (no block is drawn yet). The whole-pump figures come from the CI run of `make test` on this landing (`signoff run signoff/moundpump.toml`, 8 cores), whose full table is `doc/results/signoff_first_cut.md`; the block figures come from the same run unless a row names another.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | no figure | no figure | 2.996 V | ff measured on the third attempt, tt and ss runs stopped |
+| Ripple, efficiency and settling of that ff run | 150 mV, 45 %, 20 us | | | 45 mV, 50.5 %, 2.5 us | one run, not the trimmed rows |
+| PMOS forward bias at start-up (fwd_startup) | 0.3 V | no figure | no figure | 0.19 V | open |
+| Trimmed mean VHV, one sample each (vhv_trimmed) | 2.925 to 3.075 V | 3.007 V, code 9 | 3.006 V, code 8 | no figure | 2 of 15 samples completed, open |
+| No-load supply current (idd_noload) | 20 uA | 15.9 uA | | | met |
+| Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.6 nA | 163 nA | met |
+| Dead time of the phases | 1 to 3 ns | 1.92 ns | 2.22 ns | 1.83 ns | met |
+| Plate crossing level | 40 to 60 % of VDD | 52 % | 49 % | 52 % | met |
+| Shoot-through charge a stroke | 0.5 pC | 0.18 pC | 0.16 pC | 0.21 pC | met |
+| Comparator delay at 5 mV overdrive | 40 ns | 28 ns | 36 ns | 23 ns | met |
+| Comparator hysteresis | 2 to 4 mV | 2.70 mV | 2.21 mV | 3.30 mV | met |
+| Trim line deviation over 16 codes | 5 mV | 0.16 mV | 0.78 mV | 2.56 mV | met |
+| Divider tap delay | 20 ns | 6.3 ns | 46.9 ns | 4.6 ns | missed at ss, open |
+| RSTB release after VDDSW is up | above 0 | 222 ns | 466 ns | 138 ns | met |
+| VIN switch drop at 150 uA | 20 mV | 2.6 mV | 3.7 mV | 2.2 mV | met |
+
+The ss figures of the trim sample come from the one ss sample that completed; its untrimmed read and its verify are the same code.
+
+The whole-pump transient stops now and then with "timestep too small" a nanosecond or two after a clock edge, most often while the pump starts up, and a run whose three attempts all stop gives no figure. The design note "Whole-pump runs stop at a clock edge" records what was tried. Until that is mended, the start-up rows (main_tt, main_corners, t_settle, fwd_startup) have no figure, and every row that misses or has no figure stands in `signoff/pending`.
+
+A whole-pump run of 2.2 us at tt that completed took 462 s of one thread, about 210 s a microsecond, so the 9 us start-up run would take about 32 minutes, against the plan's budget of 3 minutes for 30 us. The CI run of `make test` took 43.5 minutes of wall time and 163 minutes of CPU on 8 cores, with each whole-pump run bounded by its bench's time-out.
 
 ## Use
 
