@@ -61,9 +61,9 @@ This is the first cut: every block is transistors on the kit, and the whole pump
 | RSTB release after VDDSW is up | above 0 | 222 ns | 466 ns | 138 ns | met |
 | VIN switch drop at 150 uA | 20 mV | 2.6 mV | 3.7 mV | 2.2 mV | met |
 
-The ss figures of the trim sample come from the one ss sample that completed; its untrimmed read and its verify are the same code.
+At ss the completed sample chose code 8, so its untrimmed read and its verify are the same run condition.
 
-The whole-pump transient stops now and then with "timestep too small" a nanosecond or two after a clock edge, most often while the pump starts up, and a run whose three attempts all stop gives no figure. The design note "Whole-pump runs stop at a clock edge" records what was tried. Until that is mended, the start-up rows (main_tt, main_corners, t_settle, fwd_startup) have no figure, and every row that misses or has no figure stands in `signoff/pending`.
+The whole-pump transient stops now and then with "timestep too small" a nanosecond or two after a clock edge, most often while the pump starts up, and a run whose three attempts all stop gives no figure. The design note "Whole-pump runs stop at a clock edge" records what was tried. Until that is mended, the start-up rows (main_tt, main_corners, t_settle, fwd_startup) have no figure at tt and ss, and every row that misses or has no figure stands in `signoff/pending`.
 
 A whole-pump run of 2.2 us at tt that completed took 462 s of one thread, about 210 s a microsecond, so the 9 us start-up run would take about 32 minutes, against the plan's budget of 3 minutes for 30 us. The CI run of `make test` took 43.5 minutes of wall time and 163 minutes of CPU on 8 cores, with each whole-pump run bounded by its bench's time-out.
 
