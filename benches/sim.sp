@@ -8,7 +8,6 @@ venable en_source 0 pwl(0 0 1u 0 1.0002u {vdd})
 renable en_source en 50
 vload load_enable 0 pwl(0 0 1u 0 1.0002u 1)
 
-
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ First review
      - major
      - All four slices run from the first edge (boost latch set at reset release), each WELL is pre-biased from VDD by an HV NMOS follower, and the driver's last stage turns on slowly so plates slew at about 1.6 V/ns.
      - sim (vfwd_max_v over every PMOS of every slice and the power switch) at every corner
-     - Slice bench (one slice, start-up into 200 pF): 0.21, 0.29 and 0.21 V at tt, ss and ff, the ss figure at the enable edge. The whole-pump sim run stops before start-up completes, so fwd_startup has no figure and is listed.
+     - Slice bench (one slice, start-up into 200 pF, signoff sim slice at each corner, not part of CI): 0.21, 0.29 and 0.21 V at tt, ss and ff, the ss figure at the enable edge. The whole-pump sim run stops before start-up completes, so fwd_startup has no figure and is listed.
    * - 3
      - tt, 0.5 us after enable: a p-well tied to IN forward-biases into the stage-2 low node and into its own n-well.
      - major
@@ -105,7 +105,7 @@ Second review
      - major
      - The boost latch is also set when BASE has run 16 clock periods without ABOVE.
      - control logic, checked at transistor level in a scratch deck of the synthesised netlist; a trim verify run at the supply where one slice just carries 50 uA is not built yet and is listed
-     - Transistor-level check of the synthesised control logic at tt, ss and ff: BOOST joins 16 periods after a restart without ABOVE. The verify run at the low supply is listed.
+     - Transistor-level check of the synthesised control logic at tt, ss and ff in a scratch ngspice deck that is not committed and not part of CI: BOOST joins 16 periods after a restart without ABOVE. The verify run at the low supply is listed.
    * - S2
      - ff, 50 uA: restart droop uses most of the boost gap, so a part with a 2 sigma offset sets the boost latch in ordinary regulation and ripple passes 150 mV.
      - major
