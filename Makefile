@@ -4,17 +4,22 @@ CONFIG := signoff/moundpump.toml
 CORNER ?= tt
 SEEDS ?= 20
 CONTROL := build/control/control.sp
+COSIM := build/control/control_cosim.vvp
 
 .PHONY: all rtl gmid sim corners mc trim trim-read layout model datasheet test clean
 
 all: rtl
 
-rtl: $(CONTROL)
+rtl: $(CONTROL) $(COSIM)
 
 $(CONTROL): rtl/control.sv synth/control.tcl moundpump/spice_netlist.py
 	mkdir -p build/control
 	TMPDIR=/tmp yosys -q -c synth/control.tcl -l build/control/synth.log
 	$(PYTHON) -m moundpump.spice_netlist build/control/control.v $@ --ports "CK RSTB ABOVE LOW BASE BOOST RDY"
+
+$(COSIM): rtl/control_cosim.sv rtl/control.sv
+	mkdir -p build/control
+	iverilog -g2012 -s control_cosim -o $@ rtl/control_cosim.sv rtl/control.sv
 
 gmid:
 	$(PYTHON) -m moundpump.gmid

@@ -1,5 +1,7 @@
 """Figures of the whole-pump benches, read from the waveforms each deck writes."""
 
+import os
+
 import numpy as np
 
 from moundpump import measure
@@ -31,15 +33,23 @@ def all_pairs():
     return pmos, nmos
 
 
-def regulation(waves, t0, t1):
-    t = waves["time"]
-    vhv = waves["v(vhv)"]
-    p_out = vhv * waves["i(vload_sense)"]
-    p_in = -waves["v(vdd)"] * waves["i(vsupply)"]
+def corner_supply():
+    if "SIGNOFF_VDD" not in os.environ:
+        raise ValueError("SIGNOFF_VDD is not set, so the logic level of ABOVE is unknown")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def regulation(waves, t0, t1, supply):
+    """Mean VHV and efficiency over the whole regulation cycles inside [t0, t1], ripple over all of it."""
+    t = measure.column(waves, "time")
+    vhv = measure.column(waves, "v(vhv)")
+    first, last = measure.whole_cycles(t, measure.column(waves, "v(xpump.above)"), t0, t1, supply)
+    p_out = vhv * measure.column(waves, "i(vload_sense)")
+    p_in = -measure.column(waves, "v(vdd)") * measure.column(waves, "i(vsupply)")
     return {
-        "vhv_mean_v": measure.window_mean(t, vhv, t0, t1),
+        "vhv_mean_v": measure.window_mean(t, vhv, first, last),
         "ripple_mv": 1e3 * measure.peak_to_peak(t, vhv, t0, t1),
-        "efficiency_pct": measure.efficiency_percent(t, p_out, p_in, t0, t1),
+        "efficiency_pct": measure.efficiency_percent(t, p_out, p_in, first, last),
     }
 
 
@@ -52,7 +62,7 @@ def forward(waves, t0, t1):
 
 def sim(waves):
     t = waves["time"]
-    figures = regulation(waves, t[-1] - 4e-6, t[-1])
+    figures = regulation(waves, t[-1] - 4e-6, t[-1], corner_supply())
     figures["t_settle_us"] = 1e6 * measure.settle_time(t, waves["v(vhv)"], T_ENABLE)
     figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t[-1])
     figures["ready_end_v"] = float(waves["v(ready)"][-1])
@@ -103,8 +113,20 @@ def off(waves):
 
 
 def heavy(waves):
-    t = waves["time"]
-    return {"vhv_mean_v": measure.window_mean(t, waves["v(vhv)"], t[-1] - 1.5e-6, t[-1])}
+    """Mean VHV over the whole regulation cycles in the last 2 us.
+
+    A pump that stays below its set point over that span is clocked throughout and has no cycle,
+    so its rail is averaged over the whole span instead.
+    """
+    t = measure.column(waves, "time")
+    vhv = measure.column(waves, "v(vhv)")
+    above = measure.column(waves, "v(xpump.above)")
+    t0, t1 = t[-1] - 2e-6, t[-1]
+    supply = corner_supply()
+    if np.max(above[t >= t0]) < 0.3 * supply:
+        return {"vhv_mean_v": measure.window_mean(t, vhv, t0, t1)}
+    first, last = measure.whole_cycles(t, above, t0, t1, supply)
+    return {"vhv_mean_v": measure.window_mean(t, vhv, first, last)}
 
 
 BENCHES = {"sim": sim, "step": step, "ready": ready, "noload": noload, "off": off, "heavy": heavy}

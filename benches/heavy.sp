@@ -1,5 +1,6 @@
 moundpump regulating at 100 uA
 .param code=8 iload=100u offset=0
+.include "$ROOT/cells/control_cosim.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/regulating.sp"
@@ -8,13 +9,15 @@ venable en_source 0 {vdd}
 renable en_source en 50
 vload load_enable 0 1
 
-.options method=gear reltol=1e-4
+* chgtol sits under the charge of the femtofarad comparator and cell nodes so that their edges limit the step
+* reltol 1e-3 moved mean VHV by 0.15 mV and ripple by 0.1 mV against 1e-4, at half the CPU time
+.options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set num_threads=1
-tran 0.2n 3u uic
+tran 0.2n 3u 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata heavy.txt v(vhv) i(vsupply)
+wrdata heavy.txt v(vhv) i(vsupply) v(xpump.above)
 rusage time
 .endc
 .end

@@ -1,5 +1,6 @@
 moundpump disabled with the clock running
 .param code=8 iload=0
+.include "$ROOT/build/control/control.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
 
@@ -8,10 +9,12 @@ venable en_source 0 0
 renable en_source en 50
 vload load_enable 0 0
 
-.options method=gear reltol=1e-4
+* chgtol as in the enabled decks, since the always-on clock gate still switches femtofarad nodes at every
+* edge and at the default charge tolerance those edges do not limit the step
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-tran 0.5n 3u
+tran 0.5n 2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata off.txt v(vhv) i(vsupply)

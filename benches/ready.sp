@@ -1,5 +1,6 @@
 moundpump READY through enable and start-up with every control flop forced to one state
 .param code=8 iload=50u state=1
+.include "$ROOT/build/control/control.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
 
@@ -24,10 +25,14 @@ vload load_enable 0 1
 .ic v(xpump.xcontrol.xrdy.net5)={state*vdd} v(xpump.xcontrol.xrdy.net4)={state*vdd} v(xpump.xcontrol.xrdy.net2)={(1-state)*vdd} v(xpump.xcontrol.xrdy.net6)={(1-state)*vdd}
 .ic v(xpump.xcontrol.xabove_meta.net5)={state*vdd} v(xpump.xcontrol.xabove_meta.net4)={state*vdd} v(xpump.xcontrol.xabove_meta.net2)={(1-state)*vdd} v(xpump.xcontrol.xabove_meta.net6)={(1-state)*vdd}
 
-.options method=gear reltol=1e-4
+* chgtol sits under the charge of the femtofarad logic nodes so that their edges limit the step, since at
+* the default a 1 ns step can land inside a comparator or flop edge and the failed Newton step stops the run
+.options method=gear reltol=1e-4 chgtol=1e-16
+* 0.8 us covers the switched rail's rise, reset release at about 0.27 us and three clock periods
+* after the synchroniser lets the pump run, which is where a flop that wakes high would show
 .control
 set num_threads=1
-tran 0.2n 1.5u uic
+tran 0.2n 0.8u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata ready.txt v(vhv) v(ready) v(xpump.rstb) v(xpump.vddsw)

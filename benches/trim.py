@@ -1,11 +1,13 @@
 """Production trim of one sample: reads at codes 0 and 15 (27 C, 1.2 V), code choice, verify at the corner.
 
-Every read runs in one ngspice session through alterparam and reset, so the sample keeps one
-mismatch draw throughout.
+Every read is taken over whole regulation cycles, and a read whose transient stops fails the bench.
 """
 
+import hashlib
 import os
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 
@@ -13,7 +15,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import figures  # noqa: E402
 from moundpump import measure, trim  # noqa: E402
 
 READ_VDD = 1.2
@@ -21,11 +25,19 @@ READ_TEMP = 27.0
 READ_CODES = (0, 15)
 NOMINAL_CODE = 8
 LOAD = 50e-6
-WINDOW = 0.5e-6
-STOP = 1.2e-6
-OFFSET = 0.09
-LARGEST_STEPS = ("1n", "0.7n", "0.45n")
+SETTLE = 1.0e-6
+STOP = 3.5e-6
+# At code 15 the base slice alone can balance 50 uA a few mV under the set point, and BOOST then
+# joins only after 16 clock periods, so a cycle there lasts up to 2.1 us (slow corner) and the read
+# runs long enough to hold two rising edges of ABOVE after SETTLE.
+STOP_HIGHEST_CODE = 5.5e-6
+OFFSET = 0.0
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses: .*failed", re.I)
+BROKEN = re.compile(r"^(ngspice \d+ -> )?\s*(error|fatal)\b|interrupted due to error|no such command|"
+                    r"mismatched XSPICE/co-simulator|can not be reused", re.I)
+DEVICE = re.compile(r"^\s*\d+\s*:\s*((n\.|\.model\s)\S+.*)$")
+BRIDGE = re.compile(r"\b(adc_bridge|dac_bridge)\b")
 
 
 def project_text(relative):
@@ -43,13 +55,14 @@ def write_deck(folder):
         f".include {pdk_root}/{STDCELLS}",
         f".include {netlist}",
         f".param code={NOMINAL_CODE} iload={LOAD} offset={OFFSET}",
+        project_text("cells/control_cosim.sp"),
         project_text("cells/moundpump.sp"),
         project_text("benches/fixture.sp"),
         project_text("benches/regulating.sp"),
         "venable en_source 0 {vdd}",
         "renable en_source en 50",
         "vload load_enable 0 1",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-3 chgtol=1e-16",
         ".end",
     ]
     deck = folder / "trim.sp"
@@ -57,15 +70,21 @@ def write_deck(folder):
     return deck
 
 
+def refuse_errors(name, output):
+    for line in output:
+        if STOPPED.search(line) or BROKEN.search(line):
+            raise RuntimeError(f"{name}: {line.strip()}")
+
+
 class Session:
     """One interactive ngspice process fed through a pipe."""
 
-    def __init__(self, deck, folder):
-        self.log = open(folder / "trim_ngspice.log", "w")
+    def __init__(self, deck, folder, name):
+        self.log = open(folder / f"{name}_ngspice.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)], cwd=folder, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.send(["set num_threads=1"])
+        refuse_errors(name, self.send(["set num_threads=1"]))
 
     def send(self, commands):
         self.process.stdin.write("\n".join(commands) + "\necho @@end\n")
@@ -81,80 +100,96 @@ class Session:
             output.append(line)
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.flush()
-        self.process.wait(timeout=60)
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
         self.log.close()
 
 
-def read(session, folder, name, code, vdd, temp):
-    """Regulate at one code, supply and temperature and return the window figures.
+def drawn_devices(listing):
+    """Digest of every compact-model instance and model line after parameter substitution, which
+    hold the drawn mismatch. The logic's bridges take their levels from the supply, so they are
+    left out."""
+    lines = sorted(" ".join(match[1].split()) for match in map(DEVICE.match, listing)
+                   if match and not BRIDGE.search(match[1]))
+    if not lines:
+        raise RuntimeError("the expanded listing holds no device lines")
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
-    A read that stops with "timestep too small" after a clock edge is run again with a smaller
-    largest step, at most three attempts, in the same session and so on the same sample.
-    """
+
+def read(deck, folder, name, code, vdd, temp):
+    """Regulate at one code, supply and temperature, and return the figures of its whole cycles and
+    the digest of the devices that the run drew."""
+    stop = STOP_HIGHEST_CODE if code == max(READ_CODES) else STOP
     waves_file = folder / f"{name}.txt"
-    for largest_step in LARGEST_STEPS:
+    session = Session(deck, folder, name)
+    try:
         output = session.send([
             f"alterparam code={code}",
             f"alterparam vdd={vdd}",
             "reset",
             f"option temp={temp}",
-            f"tran 0.2n {STOP} 0 {largest_step} uic",
+        ])
+        refuse_errors(name, output)
+        drawn = drawn_devices(session.send(["listing e"]))
+        output = session.send([
+            f"tran 0.2n {stop} 0 1n uic",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata {waves_file.name} v(vhv) v(vdd) i(vsupply) i(vload_sense)",
-            "destroy all",
+            f"wrdata {waves_file.name} v(vhv) v(vdd) i(vsupply) i(vload_sense) v(xpump.above)",
         ])
-        stopped = [line for line in output if "timestep too small" in line.lower() or "aborted" in line.lower()]
-        broken = [line for line in output if line.lstrip().lower().startswith(("error", "fatal"))]
-        if broken and not stopped:
-            raise RuntimeError(f"{name}: {broken[0].strip()}")
-        if not stopped:
-            break
-        print(f"{name}: largest step {largest_step} stopped early", file=sys.stderr)
-    else:
-        raise RuntimeError(f"{name}: every attempt stopped with timestep too small")
+        refuse_errors(name, output)
+    finally:
+        session.close()
+
     waves = measure.read_waves(waves_file)
     t = waves["time"]
-    t0, t1 = t[-1] - WINDOW, t[-1]
-    vhv = waves["v(vhv)"]
-    p_out = vhv * waves["i(vload_sense)"]
-    p_in = -waves["v(vdd)"] * waves["i(vsupply)"]
-    return {
-        "mean": measure.window_mean(t, vhv, t0, t1),
-        "ripple": measure.peak_to_peak(t, vhv, t0, t1),
-        "efficiency": measure.efficiency_percent(t, p_out, p_in, t0, t1),
-    }
+    if t[-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s, before {stop:.4g} s")
+    return figures.regulation(waves, SETTLE, t[-1], vdd), drawn
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    session = Session(write_deck(folder), folder)
+    deck = write_deck(folder)
 
-    readings = [read(session, folder, f"read_code{code}", code, READ_VDD, READ_TEMP)["mean"]
-                for code in READ_CODES]
-    untrimmed = read(session, folder, "untrimmed", NOMINAL_CODE, corner_vdd, corner_temp)
+    # Each read runs in an ngspice process of its own, because the logic's Icarus simulation runs
+    # only once in a process. Every read must therefore show that it drew the devices of the first.
+    drawn = []
+
+    def regulate(name, code, vdd, temp):
+        result, devices = read(deck, folder, name, code, vdd, temp)
+        if drawn and devices != drawn[0]:
+            sys.exit(f"trim: {name} drew other devices than the first read of this sample")
+        drawn.append(devices)
+        return result
+
+    readings = [regulate(f"read_code{code}", code, READ_VDD, READ_TEMP)["vhv_mean_v"] for code in READ_CODES]
+    untrimmed = regulate("untrimmed", NOMINAL_CODE, corner_vdd, corner_temp)
     try:
         code, _ = trim.choose_code(readings, list(READ_CODES))
     except trim.TrimError as error:
-        session.close()
         sys.exit(f"trim refused the readings {readings}: {error}")
-    verify = read(session, folder, "verify", code, corner_vdd, corner_temp)
-    session.close()
+    verify = regulate("verify", code, corner_vdd, corner_temp)
 
-    figures = {
+    results = {
         "vhv_read0_v": readings[0],
         "vhv_read15_v": readings[1],
-        "vhv_untrimmed_v": untrimmed["mean"],
+        "vhv_untrimmed_v": untrimmed["vhv_mean_v"],
         "code": code,
-        "vhv_mean_v": verify["mean"],
-        "ripple_mv": 1e3 * verify["ripple"],
-        "efficiency_pct": verify["efficiency"],
+        "vhv_mean_v": verify["vhv_mean_v"],
+        "ripple_mv": verify["ripple_mv"],
+        "efficiency_pct": verify["efficiency_pct"],
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
-    for name, value in figures.items():
+    for name, value in results.items():
         if not np.isfinite(value):
             sys.exit(f"trim: {name} is not finite")
         print(f"{name} = {value:.6g}")

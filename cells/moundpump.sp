@@ -1,5 +1,3 @@
-.include "$ROOT/build/control/control.sp"
-
 .subckt slice PH1 PH2 VIN MID VHV ENB VDD VDDSW VSS
 * stage 2 runs in antiphase to stage 1
 xplate_a1 PH1 PH2 ENB pa1 VDD VDDSW VSS driver

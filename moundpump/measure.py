@@ -45,14 +45,20 @@ def column(waves: dict[str, np.ndarray], name: str) -> np.ndarray:
     return waves[name]
 
 
-def _window(t, y, t0, t1) -> tuple[np.ndarray, np.ndarray]:
-    """Samples of y inside [t0, t1], with the two ends interpolated."""
+def _signal(t, y) -> tuple[np.ndarray, np.ndarray]:
+    """Time and one signal as float arrays, refused unless 1-D, of equal length and finite."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.shape != y.shape or t.ndim != 1 or len(t) < 2:
         raise ValueError("time and signal must be 1-D arrays of equal length")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
         raise ValueError("non-finite sample")
+    return t, y
+
+
+def _window(t, y, t0, t1) -> tuple[np.ndarray, np.ndarray]:
+    """Samples of y inside [t0, t1], with the two ends interpolated."""
+    t, y = _signal(t, y)
     if not t0 < t1:
         raise ValueError(f"empty window {t0} to {t1}")
     if t0 < t[0] or t1 > t[-1]:
@@ -107,6 +113,73 @@ def settle_time(t, y, t_edge, window=1e-6, tolerance=0.02, final=5e-6) -> float:
     fraction = error[last] / (error[last] - error[last + 1])
     entry = times[last] + fraction * (times[last + 1] - times[last])
     return float(entry - t_edge)
+
+
+def rising_edges(t, logic, supply) -> np.ndarray:
+    """Times at which a logic-level waveform rises through half of `supply`.
+
+    An edge counts once the signal has been below 30 % of the supply since the previous edge and
+    then passes 70 %, so a glitch that stays inside that band is no edge.
+    """
+    t, y = _signal(t, logic)
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    if not (np.isfinite(supply) and supply > 0):
+        raise ValueError(f"logic supply {supply} V is not a positive level")
+    low, middle, high = 0.3 * supply, 0.5 * supply, 0.7 * supply
+
+    edges = []
+    armed = False
+    for k in range(len(y)):
+        if y[k] < low:
+            armed = True
+        elif y[k] > high and armed:
+            # last crossing of the middle level on the way up
+            j = k
+            while y[j - 1] >= middle:
+                j -= 1
+            fraction = (middle - y[j - 1]) / (y[j] - y[j - 1])
+            edges.append(t[j - 1] + fraction * (t[j] - t[j - 1]))
+            armed = False
+    return np.array(edges)
+
+
+def whole_cycles(t, above, t0, t1, supply) -> tuple[float, float]:
+    """First and last rising edge of the regulation comparator's output inside [t0, t1].
+
+    Between two rising edges of ABOVE the rail is at the same level at both ends, so a mean or an
+    efficiency over that window counts no energy that the rail capacitance stores or gives back.
+    """
+    t = np.asarray(t, dtype=float)
+    if not t0 < t1:
+        raise ValueError(f"empty span {t0} to {t1}")
+    if len(t) < 2 or t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"span {t0} to {t1} lies outside the data")
+    edges = rising_edges(t, above, supply)
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if len(inside) < 2:
+        raise ValueError(f"ABOVE rises {len(inside)} times between {t0:.4g} and {t1:.4g} s, "
+                         "and a whole regulation cycle needs two rising edges")
+    return float(inside[0]), float(inside[-1])
+
+
+def logic_edges(t, v, level) -> np.ndarray:
+    """Times at which v crosses level in either direction, interpolated between points."""
+    t, v = _signal(t, v)
+    if not np.isfinite(level):
+        raise ValueError(f"level {level} is not finite")
+    d = v - level
+    k = np.nonzero(np.signbit(d[:-1]) != np.signbit(d[1:]))[0]
+    return t[k] - d[k] * (t[k + 1] - t[k]) / (d[k + 1] - d[k])
+
+
+def largest_shift(first, second) -> float:
+    """Largest time between matching edges of two runs, which must have the same number of edges."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if len(first) == 0 or len(first) != len(second):
+        raise ValueError(f"{len(first)} edges in one run against {len(second)} in the other")
+    return float(np.max(np.abs(first - second)))
 
 
 def efficiency_percent(t, p_out, p_in, t0, t1) -> float:

@@ -7,11 +7,15 @@ from moundpump.measure import (
     crossing_levels,
     efficiency_percent,
     forward_bias,
+    largest_shift,
+    logic_edges,
     peak_to_peak,
     read_waves,
     regulated_supply_current,
+    rising_edges,
     settle_time,
     shoot_through,
+    whole_cycles,
     window_mean,
 )
 
@@ -309,3 +313,155 @@ def test_regulated_supply_current_refuses_swapped_spans():
     t, i_supply, v = _burst_then_idle(ratio=3.0, i_quiescent=10e-6, i_out=1e-6)
     with pytest.raises(ValueError):
         regulated_supply_current(t, i_supply, v, 200e-12, (1e-6, 5e-6), (0, 1e-6))
+
+
+# rising_edges and whole_cycles
+
+def logic_wave(t, rises, falls, supply=1.2, edge=2e-9):
+    """A logic level with linear edges of `edge` seconds, centred on the given times."""
+    level = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        level += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - fall) / edge + 0.5, 0, 1)
+    return supply * level
+
+
+def test_rising_edges_known_times():
+    t = np.linspace(0, 4e-6, 40001)
+    above = logic_wave(t, [0.5e-6, 1.7e-6, 2.9e-6], [0.6e-6, 1.8e-6, 3.0e-6])
+    assert rising_edges(t, above, 1.2) == pytest.approx([0.5e-6, 1.7e-6, 2.9e-6], abs=1e-12)
+
+
+def test_rising_edges_not_falling_edges():
+    # high for 0.1 us and low for 1.1 us, so falling edges would land 0.1 us late
+    t = np.linspace(0, 4e-6, 40001)
+    above = logic_wave(t, [0.5e-6, 1.7e-6], [0.6e-6, 1.8e-6])
+    assert rising_edges(t, 1.2 - above, 1.2) == pytest.approx([0.6e-6, 1.8e-6], abs=1e-12)
+
+
+def test_rising_edges_ignore_a_glitch_and_a_start_high():
+    t = np.linspace(0, 4e-6, 40001)
+    above = logic_wave(t, [-1e-6, 1.7e-6], [0.6e-6, 1.8e-6])
+    glitch = (t > 1.0e-6) & (t < 1.05e-6)
+    above[glitch] = 0.65
+    dip = (t > 2.0e-6) & (t < 2.05e-6)
+    above[dip & (above > 1.0)] = 0.45
+    assert rising_edges(t, above, 1.2) == pytest.approx([1.7e-6], abs=1e-12)
+
+
+def test_rising_edges_garbled():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        rising_edges(t, np.zeros(10), 1.2)
+    with pytest.raises(ValueError):
+        rising_edges(t, np.full(11, np.nan), 1.2)
+    with pytest.raises(ValueError):
+        rising_edges(t[::-1], np.zeros(11), 1.2)
+    with pytest.raises(ValueError):
+        rising_edges(t, np.zeros(11), 0.0)
+
+
+def test_whole_cycles_first_and_last_inside_span():
+    t = np.linspace(0, 4e-6, 40001)
+    above = logic_wave(t, [0.5e-6, 1.7e-6, 2.9e-6, 3.5e-6], [0.6e-6, 1.8e-6, 3.0e-6, 3.6e-6])
+    assert whole_cycles(t, above, 1e-6, 4e-6, 1.2) == pytest.approx((1.7e-6, 3.5e-6), abs=1e-12)
+    assert whole_cycles(t, above, 0, 3.2e-6, 1.2) == pytest.approx((0.5e-6, 2.9e-6), abs=1e-12)
+
+
+def test_whole_cycles_needs_two_rising_edges():
+    t = np.linspace(0, 4e-6, 40001)
+    above = logic_wave(t, [0.5e-6, 1.7e-6], [0.6e-6, 1.8e-6])
+    with pytest.raises(ValueError, match="rises 1 times"):
+        whole_cycles(t, above, 1e-6, 4e-6, 1.2)
+    with pytest.raises(ValueError, match="rises 0 times"):
+        whole_cycles(t, np.full_like(t, 1.2), 0, 4e-6, 1.2)
+    with pytest.raises(ValueError, match="rises 0 times"):
+        whole_cycles(t, np.full_like(t, 1e-6), 0, 4e-6, 1.2)
+
+
+def test_whole_cycles_span_outside_data():
+    t = np.linspace(0, 4e-6, 40001)
+    above = logic_wave(t, [0.5e-6, 1.7e-6], [0.6e-6, 1.8e-6])
+    with pytest.raises(ValueError):
+        whole_cycles(t, above, 1e-6, 5e-6, 1.2)
+    with pytest.raises(ValueError):
+        whole_cycles(t, above, 3e-6, 1e-6, 1.2)
+
+
+def regulating_rail(vdd=1.2, load=50e-6, c_out=200e-12, v_low=2.98, v_high=3.02, pumped=61e-6,
+                    ratio=3.0, cycles=4, v_start=3.0):
+    """A rail held between two thresholds by a pump that delivers `pumped` while ABOVE is low.
+
+    The supply gives `ratio` times the pumped charge, so over whole cycles the efficiency is
+    mean(VHV) / (ratio * VDD) and the mean is halfway between the thresholds.
+    """
+    rise = c_out * (v_high - v_low) / (pumped - load)
+    droop = c_out * (v_high - v_low) / load
+    period = rise + droop
+    start = c_out * (v_high - v_start) / (pumped - load)
+    t = np.linspace(0, start + cycles * period, 200001)
+    phase = (t - start) % period
+    pumping = (phase >= droop) | (t < start)
+    vhv = np.where(t < start, v_start + (pumped - load) * t / c_out,
+                   np.where(pumping, v_low + (pumped - load) * (phase - droop) / c_out,
+                            v_high - load * phase / c_out))
+    rises = start + period * np.arange(cycles + 1)
+    above = logic_wave(t, rises, rises + droop, supply=vdd, edge=1e-9)
+    i_supply = np.where(pumping, ratio * pumped, 0.0)
+    return t, vhv, above, vhv * load, vdd * i_supply, rises
+
+
+def test_whole_cycle_efficiency_and_mean_known():
+    t, vhv, above, p_out, p_in, rises = regulating_rail()
+    first, last = whole_cycles(t, above, 0.1e-6, t[-1], 1.2)
+    assert (first, last) == pytest.approx((rises[0], rises[-2]), abs=1e-10)
+    assert window_mean(t, vhv, first, last) == pytest.approx(3.000, abs=2e-4)
+    assert efficiency_percent(t, p_out, p_in, first, last) == pytest.approx(100 * 3.0 / 3.6, rel=1e-3)
+
+
+def test_whole_cycle_efficiency_scales_with_ratio():
+    t, vhv, above, p_out, p_in, _ = regulating_rail(ratio=6.0, vdd=1.1)
+    first, last = whole_cycles(t, above, 0.1e-6, t[-1], 1.1)
+    assert efficiency_percent(t, p_out, p_in, first, last) == pytest.approx(100 * 3.0 / 6.6, rel=1e-3)
+
+
+def test_part_cycle_window_misreads_efficiency():
+    # a 0.5 us window that ends with the droop counts the rail's stored energy as output
+    t, vhv, above, p_out, p_in, rises = regulating_rail()
+    droop = 200e-12 * 0.04 / 50e-6
+    end = rises[-2] + droop
+    assert efficiency_percent(t, p_out, p_in, end - 0.5e-6, end) > 95.0
+
+
+# logic_edges and largest_shift
+
+def test_logic_edges_rise_and_fall_interpolated():
+    t = np.array([0, 1, 2, 3, 4, 5]) * 1e-9
+    v = np.array([0, 0, 1.2, 1.2, 0, 0])
+    assert logic_edges(t, v, 0.6) == pytest.approx([1.5e-9, 3.5e-9])
+
+
+def test_logic_edges_level_moves_the_crossing():
+    t = np.array([0, 1, 2]) * 1e-9
+    v = np.array([0, 1.2, 1.2])
+    assert logic_edges(t, v, 0.3) == pytest.approx([0.25e-9])
+
+
+def test_logic_edges_garbled():
+    with pytest.raises(ValueError):
+        logic_edges([0, 1e-9], [0, np.nan], 0.6)
+    with pytest.raises(ValueError):
+        logic_edges([0, 1e-9, 2e-9], [0, 1.2], 0.6)
+
+
+def test_largest_shift_known_and_both_orders():
+    early = np.array([1.0, 2.0, 3.0]) * 1e-9
+    late = np.array([1.05, 2.25, 3.1]) * 1e-9
+    assert largest_shift(early, late) == pytest.approx(0.25e-9)
+    assert largest_shift(late, early) == pytest.approx(0.25e-9)
+
+
+def test_largest_shift_unequal_edges():
+    with pytest.raises(ValueError, match="2 edges in one run against 3"):
+        largest_shift([1e-9, 2e-9], [1e-9, 2e-9, 3e-9])
+    with pytest.raises(ValueError):
+        largest_shift([], [])
