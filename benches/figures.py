@@ -115,15 +115,16 @@ def off(waves):
 def heavy(waves):
     """Mean VHV over the whole regulation cycles in the last 2 us.
 
-    A pump that stays below its set point over that span is clocked throughout and has no cycle,
-    so its rail is averaged over the whole span instead.
+    A pump whose regulation cycle is longer than that span (ABOVE rises fewer than twice in it, as
+    at ss and 1.1 V) has no whole cycle there, so its rail is averaged over the whole span instead.
     """
     t = measure.column(waves, "time")
     vhv = measure.column(waves, "v(vhv)")
     above = measure.column(waves, "v(xpump.above)")
     t0, t1 = t[-1] - 2e-6, t[-1]
     supply = corner_supply()
-    if np.max(above[t >= t0]) < 0.3 * supply:
+    edges = measure.rising_edges(t, above, supply)
+    if np.count_nonzero((edges >= t0) & (edges <= t1)) < 2:
         return {"vhv_mean_v": measure.window_mean(t, vhv, t0, t1)}
     first, last = measure.whole_cycles(t, above, t0, t1, supply)
     return {"vhv_mean_v": measure.window_mean(t, vhv, first, last)}

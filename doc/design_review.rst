@@ -118,3 +118,70 @@ Second review
      - power_switch drives an always-on active-low RSTB, released after VDDSW is up and delayed by about 250 ns, and READY is gated with EN in the always-on domain.
      - power_switch bench (reset_after_switched_rail); ready bench with every control flop forced to 0 and to 1 (ready_reset)
      - Power switch bench: RSTB rises 222, 466 and 138 ns after VDDSW is within 10 % of VDD at tt, ss and ff (first cut of the block). The ready bench stopped on all three attempts at tt with the flops forced to 1 and is listed.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level landing was reviewed by reading its netlists, benches, pending list and CI
+record and by running its whole-pump decks. Unless a row names another run, its result comes from the
+CI run of ``make test`` on the landing that fixed it (schematic, every bench in one attempt), whose
+figures were read from that run's bench logs (the trim samples had not finished when this was written).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 12
+     - ``moundpump:spec:*`` in the pending list hides every row, so a met row that later misses leaves CI green.
+     - critical
+     - One pending row for each open row, ``moundpump:spec:ROW``, each with its figure or reason, and keys without a colon for the parts not built.
+     - signoff run itself, on the list in ``signoff/pending``
+     - The list names six rows of parts not built (model and control logic), divider_delay with its ss figure, and the unbuilt parts. Every other row is judged.
+   * - 13
+     - Whole-pump runs stop a nanosecond or two after a clock edge, and the runner's retries turn the stop into a threefold cost or no figure.
+     - critical
+     - The cause is the step control's charge floor, which lets a 1 ns step land inside a logic or comparator edge. The repeated runs take the logic as RTL in Icarus through d_cosim behind kit cells, every whole-pump deck sets ``chgtol=1e-16``, and the retries are gone, so a stopped run fails its bench.
+     - every whole-pump bench at its corners in CI; logic_views (logic_views_base, logic_views_boost, logic_views_vhv) at every corner
+     - sim, step, logic_views, noload, off and ready completed in one attempt at every corner they run at. logic_views: BASE and BOOST edges within 0.065, 0.095 and 0.045 ns and mean VHV within 0.06, 0.04 and 0.13 mV at tt, ss and ff.
+   * - 14
+     - A whole-pump microsecond costs 210 s of one thread, against 3 minutes for a 30 us run.
+     - major
+     - Logic in Icarus, with ``xtrtol=7`` to undo the tightening of trtol that any XSPICE device brings (0.61 of the CPU, 0.06 mV on mean VHV), and reltol 1e-3 in the cosimulated decks (0.47 to 0.51 of the CPU, mean VHV moved by 0.14 to 0.16 mV and ripple by 0.07 to 0.11 mV on the heavy and a 50 uA regulation deck at tt).
+     - CPU of one whole-pump microsecond at tt for each view and the CI wall time, in the README
+     - See the README, section Simulation cost.
+   * - 15
+     - The n+ nodes lead their isolated p-well by 0.43 V at the enable edge.
+     - major
+     - Not fixed yet.
+     - sim and step print vfwd_n_max_v; no project row holds it yet, and the item stands in the pending list
+     - sim: 0.427, 0.438 and 0.427 V at tt, ss and ff. step: 0.13, 0.05 and 0.20 V.
+   * - 16
+     - Efficiency over a 0.5 us window counts energy that the rail gives back (99 % at tt).
+     - major
+     - Mean VHV and efficiency are taken from the first to the last rising edge of ABOVE in the window, and the trim reads last long enough for whole cycles at every code.
+     - tests/test_measure.py (a sawtooth rail with a known load and supply charge, 83.3 % over whole cycles and over 95 % over a 0.5 us window); trim and sim at every corner
+     - Trim bench, two samples a corner outside CI (signoff sim trim): efficiency 65.4 % at tt, 62.7 to 63.1 % at ss, 52.5 to 55.2 % at ff.
+   * - 17
+     - At ss the last 5 us of a 9 us start-up run still hold the ramp, so settling cannot be read.
+     - minor
+     - The start-up run lasts 11.5 us at every corner, 10.5 us after the enable edge.
+     - sim at ss (t_settle)
+     - sim at ss: mean VHV 2.977 V, settling 4.56 us (signoff sim sim --corner ss, outside CI).
+   * - 18
+     - Divider tap delay at ss is 47 ns against its 20 ns budget.
+     - minor
+     - Not fixed yet.
+     - divider bench (divider_delay) at every corner
+     - Listed in the pending list with its ss figure of 46.9 ns.
+   * - 19
+     - The no-load current is an estimate from one burst and one droop.
+     - minor
+     - A direct mean over whole regulation cycles was run once beside the estimate.
+     - ``doc/results/noload_direct.md`` (30 us run at tt, schematic, outside CI)
+     - Direct mean 16.16 uA over four whole cycles against the estimate of 15.79 uA, 0.37 uA (2.3 %) apart. The rail had not settled by 30 us, and the last cycle read 16.61 uA.

@@ -41,31 +41,30 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-This is the first cut: every block is transistors on the kit, and the whole pump runs in ngspice with the synthesised control logic at transistor level. All figures come from schematic simulation (no block is drawn yet). The whole-pump figures come from the CI run of `make test` on this landing (`signoff run signoff/moundpump.toml`, 8 cores), whose full table is `doc/results/signoff_first_cut.md`; the block figures come from the same run unless a row names another.
+Every block is transistors on the kit, and no block is drawn yet, so every figure below comes from schematic simulation. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. The logic_views bench holds the two views to each other. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run signoff/moundpump.toml`), in which every whole-pump bench completed in one attempt.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | no figure | no figure | 2.996 V | ff measured on the third attempt, tt and ss runs stopped |
-| Ripple, efficiency and settling of that ff run | 150 mV, 45 %, 20 us | | | 45 mV, 50.5 %, 2.5 us | one run, not the trimmed rows |
-| PMOS forward bias at start-up (fwd_startup) | 0.3 V | no figure | no figure | 0.19 V | open |
-| Trimmed mean VHV, one sample each (vhv_trimmed) | 2.925 to 3.075 V | 3.007 V, code 9 | 3.006 V, code 8 | no figure | 2 of 15 samples completed, open |
-| No-load supply current (idd_noload) | 20 uA | 15.9 uA | | | met |
-| Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.6 nA | 163 nA | met |
-| Dead time of the phases | 1 to 3 ns | 1.92 ns | 2.22 ns | 1.83 ns | met |
-| Plate crossing level | 40 to 60 % of VDD | 52 % | 49 % | 52 % | met |
-| Shoot-through charge a stroke | 0.5 pC | 0.18 pC | 0.16 pC | 0.21 pC | met |
-| Comparator delay at 5 mV overdrive | 40 ns | 28 ns | 36 ns | 23 ns | met |
-| Comparator hysteresis | 2 to 4 mV | 2.70 mV | 2.21 mV | 3.30 mV | met |
-| Trim line deviation over 16 codes | 5 mV | 0.16 mV | 0.78 mV | 2.56 mV | met |
-| Divider tap delay | 20 ns | 6.3 ns | 46.9 ns | 4.6 ns | missed at ss, open |
-| RSTB release after VDDSW is up | above 0 | 222 ns | 466 ns | 138 ns | met |
-| VIN switch drop at 150 uA | 20 mV | 2.6 mV | 3.7 mV | 2.2 mV | met |
+| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.994 V | 2.977 V | 2.996 V | met |
+| Settling from enable (t_settle), `signoff sim sim` outside CI | 20 us | 2.92 us | 4.56 us | 2.56 us | met |
+| PMOS forward bias at start-up (fwd_startup) | 0.3 V | 0.170 V | 0.137 V | 0.193 V | met |
+| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.141 V | 0.094 V | 0.180 V | met |
+| n+ under its p-well at start-up (vfwd_n, no row yet) | 0.3 V | 0.427 V | 0.438 V | 0.427 V | missed, listed |
+| Trimmed mean VHV (vhv_trimmed), two samples a corner, `signoff sim trim` outside CI | 2.925 to 3.075 V | 2.992 to 3.005 V | 3.002 to 3.009 V | 2.993 to 3.003 V | met in those samples |
+| Efficiency at the trimmed code, same runs | 45 % | 65.4 % | 62.7 to 63.1 % | 52.5 to 55.2 % | met in those samples |
+| Ripple at the trimmed code, same runs | 150 mV | 40 to 41 mV | 86 to 101 mV | 52 to 79 mV | met in those samples |
+| No-load supply current (idd_noload) | 20 uA | 15.8 uA | | | met |
+| Disabled supply current at 85 C (idd_off), `signoff sim off` outside CI | 200 nA | 34.9 nA | 8.3 nA | 164 nA | met |
+| READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.33 mV, 0.33 mV | | | met |
+| Logic views, BASE and BOOST edges | 0.2 ns | 0.065 ns | 0.095 ns | 0.045 ns | met |
+| Logic views, mean VHV | 2 mV | 0.06 mV | 0.04 mV | 0.13 mV | met |
+| Divider tap delay, first cut's CI run | 20 ns | 6.3 ns | 46.9 ns | 4.6 ns | missed at ss, listed |
 
-At ss the completed sample chose code 8, so its untrimmed read and its verify are the same run condition.
+The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there; the noload bench measures it at transistor level. The block rows of the first cut (driver, comparator, divider bow, power switch) are unchanged circuits and are judged in every CI run. Every row that misses and every part not built yet stands in `signoff/pending`.
 
-The whole-pump transient stops now and then with "timestep too small" a nanosecond or two after a clock edge, most often while the pump starts up, and a run whose three attempts all stop gives no figure. The design note "Whole-pump runs stop at a clock edge" records what was tried. Until that is mended, the start-up rows (main_tt, main_corners, t_settle, fwd_startup) have no figure at tt and ss, and every row that misses or has no figure stands in `signoff/pending`.
+## Simulation cost
 
-A whole-pump run of 2.2 us at tt that completed took 462 s of one thread, about 210 s a microsecond, so the 9 us start-up run would take about 32 minutes, against the plan's budget of 3 minutes for 30 us. The CI run of `make test` took 43.5 minutes of wall time and 163 minutes of CPU on 8 cores, with each whole-pump run bounded by its bench's time-out.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4), and about 40 s with the logic in Icarus (xtrtol 7, reltol 1e-3), both on the 100 uA regulation deck. The `chgtol=1e-16` that every whole-pump deck now sets makes a trim sample take about 1150 to 1600 s of one thread on a loaded machine. The run of `.ci/run` on a clean clone of this landing took more than 67 minutes of wall time on 8 cores, against the plan's 30 minutes, and most of it is the 15 trim samples.
 
 ## Use
 
@@ -78,7 +77,7 @@ make test              # pytest, then signoff run on each configuration in signo
 
 | Target | What it does |
 |---|---|
-| `make rtl` | synthesises `rtl/control.sv` with Yosys to the kit's standard cells and writes the SPICE netlist that the benches include |
+| `make rtl` | synthesises `rtl/control.sv` with Yosys to the kit's standard cells and writes the SPICE netlist of the transistor-level view, and compiles the RTL with Icarus for the cosimulated view |
 | `make sim CORNER=X` | the whole-pump start-up bench at corner tt, ss or ff |
 | `make corners` | start-up and heavy-load benches at each corner with VDD at 1.1 and 1.3 V and at -20 and 85 C, results in `doc/results/` |
 | `make mc SEEDS=N` | start-up bench with N mismatch samples at tt, results in `doc/results/` |
@@ -87,7 +86,7 @@ make test              # pytest, then signoff run on each configuration in signo
 | `make gmid` | gm/ID tables of the kit's LV and HV devices into `doc/gmid/` |
 | `make layout`, `make model`, `make datasheet` | not built yet, listed in `signoff/pending` |
 
-The tools are ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`. `.ci/run` installs the Python packages and fails clearly where a tool is missing.
+The tools are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`. `.ci/run` installs the Python packages and fails clearly where a tool is missing.
 
 ## Sign-off
 
