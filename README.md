@@ -64,7 +64,7 @@ The efficiency figures leave out the control flops' own supply current, since th
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4), and about 40 s with the logic in Icarus (xtrtol 7, reltol 1e-3), both on the 100 uA regulation deck. The `chgtol=1e-16` that every whole-pump deck now sets makes a trim sample take about 1150 to 1600 s of one thread on a loaded machine. The run of `.ci/run` on a clean clone of this landing took more than 67 minutes of wall time on 8 cores, against the plan's 30 minutes, and most of it is the 15 trim samples.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4), and about 40 s with the logic in Icarus (xtrtol 7, reltol 1e-3), both on the 100 uA regulation deck. The `chgtol=1e-16` that every whole-pump deck now sets makes a trim sample take about 1150 to 1600 s of one thread on a loaded machine. The run of `.ci/run` on a clean clone of this landing took 74 minutes of wall time (4447 s) and 548 minutes of CPU on 8 cores and ended SIGNOFF OPEN, against the plan's 30 minutes, and most of it is the 15 trim samples.
 
 ## Use
 
