@@ -5,8 +5,10 @@ CORNER ?= tt
 SEEDS ?= 20
 CONTROL := build/control/control.sp
 COSIM := build/control/control_cosim.vvp
+GDS := build/layout/doubler.gds
+EXTRACTED := build/layout/doubler.extracted.spice
 
-.PHONY: all rtl gmid sim corners mc trim trim-read layout model datasheet test clean
+.PHONY: all rtl gds gmid sim corners mc trim trim-read layout model datasheet test clean
 
 all: rtl
 
@@ -24,34 +26,49 @@ $(COSIM): rtl/control_cosim.sv rtl/control.sv
 gmid:
 	$(PYTHON) -m moundpump.gmid
 
-sim: rtl
+sim: rtl gds
 	$(SIGNOFF) sim $(CONFIG) sim --corner $(CORNER) --out build/sim
 	$(PYTHON) benches/plot_startup.py build/sim/spec/sim/$(CORNER)/sim.txt build/sim/startup_$(CORNER).png \
 	  "whole pump, schematic, corner $(CORNER), 50 uA into 200 pF (make sim)"
 	@echo "plot: build/sim/startup_$(CORNER).png"
 
-corners: rtl
+corners: rtl gds
 	mkdir -p doc/results
 	$(SIGNOFF) sim $(CONFIG) sim heavy --corner tt,ss,ff --at vdd=1.1,1.3 | tee doc/results/corners_vdd.txt
 	$(SIGNOFF) sim $(CONFIG) sim heavy --corner tt,ss,ff --at temp=-20,85 | tee doc/results/corners_temp.txt
 
-mc: rtl
+mc: rtl gds
 	mkdir -p doc/results
 	$(SIGNOFF) sim $(CONFIG) sim --corner tt --samples $(SEEDS) | tee doc/results/mc.txt
 
-trim: rtl
+trim: rtl gds
 	mkdir -p doc/results
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss,ff --samples $(SEEDS) | tee doc/results/trim.txt
 
 trim-read:
 	@$(PYTHON) -m moundpump.trim --vout "$(VOUT)" --codes "$(CODES)"
 
-layout model datasheet:
+gds: $(EXTRACTED)
+
+$(GDS): layout/doubler.py layout/pcells.py cells/doubler.sp
+	$(PYTHON) layout/doubler.py $@
+
+$(EXTRACTED): $(GDS) layout/extract.py cells/doubler.sp
+	$(PYTHON) layout/extract.py $(GDS) $@
+
+# signoff's lvs refuses the isolbox, so the kit's KLayout LVS stands in (signoff/pending)
+layout: gds
+	$(PYTHON) layout/lvs.py --tie-ring
+	$(PYTHON) layout/picture.py $(GDS) build/layout/doubler_layout.png
+	$(SIGNOFF) run signoff/doubler.toml
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
-test: rtl
+test: rtl gds
 	$(PYTHON) -m pytest -q
+	$(PYTHON) layout/lvs.py --tie-ring
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -8,6 +8,8 @@ from moundpump import measure
 
 T_ENABLE = 1e-6
 T_RESET_RELEASE = 0.3e-6
+# the start-up deck starts every node at 0 V, so forward bias counts once VDD and the always-on nodes have charged
+T_SUPPLIES_SETTLED = 50e-9
 C_LOAD = 200e-12
 
 
@@ -64,7 +66,7 @@ def sim(waves):
     t = waves["time"]
     figures = regulation(waves, t[-1] - 4e-6, t[-1], corner_supply())
     figures["t_settle_us"] = 1e6 * measure.settle_time(t, waves["v(vhv)"], T_ENABLE)
-    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t[0], t[-1])
+    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, T_SUPPLIES_SETTLED, t[-1])
     figures["ready_end_v"] = float(waves["v(ready)"][-1])
     return figures
 

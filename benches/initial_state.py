@@ -14,7 +14,11 @@ TOP_SEGMENTS = 20
 
 
 def doubler_lines(prefix, node_a, node_b, plate_a, plate_b, well, pwell):
-    """One stage at rest with the clock held low in reset."""
+    """One stage at rest with the clock held low in reset.
+
+    The inner node of the p-well hold capacitor is left unset, so the p-well starts near VSS and the
+    selector lifts it to min(A, B) within the first nanoseconds. Set to the p-well's level, it made
+    the step deck stop at its first time point, for a cause not found."""
     return [
         f".ic v({prefix}.a)={node_a} v({prefix}.b)={node_b} v({prefix}.well)={well} v({prefix}.pwell)={pwell}",
         f".ic v({prefix}.xcap_a1.1)={node_a} v({prefix}.xcap_a2.1)={node_a}"
@@ -37,6 +41,8 @@ def divider_lines():
         share = 1 - (1 - bottom) * i / TOP_SEGMENTS
         lines.append(f".ic v(xpump.xdivider.top{i})={{vstart*{share:.6f}}}")
     lines.append(".ic v(xpump.xdivider.xctop.1)={vstart} v(xpump.xdivider.xcbottom.1)={vstart*0.6/2.98}")
+    lines.append(".ic v(xpump.xdivider.xcfbtop.1)={vstart} v(xpump.xdivider.xcfbbottom.1)=0.6"
+                 " v(xpump.xdivider.xcfbbtop.1)={vstart} v(xpump.xdivider.xcfbbbottom.1)=0.6")
 
     # both trees and the comparator inputs they drive sit at 0.6 V once regulating
     tree = [f"{name}_{level}{i}" for name in ("fb", "fbb") for level, count in (("a", 8), ("b", 4), ("c", 2))

@@ -26,11 +26,17 @@ READ_CODES = (0, 15)
 NOMINAL_CODE = 8
 LOAD = 50e-6
 SETTLE = 1.0e-6
-STOP = 3.5e-6
+
+# A read ends at the rising edge of ABOVE that completes CYCLES whole regulation cycles after
+# SETTLE, or fewer cycles once they span SPAN. It pauses every PAUSE_STEP from FIRST_PAUSE to look.
+CYCLES = 3
+SPAN = 1.2e-6
+FIRST_PAUSE = 2.2e-6
+PAUSE_STEP = 0.3e-6
 # At code 15 the base slice alone can balance 50 uA a few mV under the set point, and BOOST then
-# joins only after 16 clock periods, so a cycle there lasts up to 2.1 us (slow corner) and the read
-# runs long enough to hold two rising edges of ABOVE after SETTLE.
-STOP_HIGHEST_CODE = 5.5e-6
+# joins only after 16 clock periods, so a cycle there lasts up to 2.1 us (slow corner). A read that
+# holds no whole cycle by LIMIT fails.
+LIMIT = 5.5e-6
 OFFSET = 0.0
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses: .*failed", re.I)
@@ -122,11 +128,19 @@ def drawn_devices(listing):
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
+def enough_cycles(waves, supply):
+    """Whether the waveform so far holds the whole regulation cycles that a read needs."""
+    edges = measure.rising_edges(waves["time"], waves["v(xpump.above)"], supply)
+    edges = edges[edges >= SETTLE]
+    return len(edges) > CYCLES or (len(edges) >= 2 and edges[-1] - edges[0] >= SPAN)
+
+
 def read(deck, folder, name, code, vdd, temp):
     """Regulate at one code, supply and temperature, and return the figures of its whole cycles and
     the digest of the devices that the run drew."""
-    stop = STOP_HIGHEST_CODE if code == max(READ_CODES) else STOP
     waves_file = folder / f"{name}.txt"
+    write = ["set wr_singlescale", "set wr_vecnames",
+             f"wrdata {waves_file.name} v(vhv) v(vdd) i(vsupply) i(vload_sense) v(xpump.above)"]
     session = Session(deck, folder, name)
     try:
         output = session.send([
@@ -137,20 +151,23 @@ def read(deck, folder, name, code, vdd, temp):
         ])
         refuse_errors(name, output)
         drawn = drawn_devices(session.send(["listing e"]))
-        output = session.send([
-            f"tran 0.2n {stop} 0 1n uic",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata {waves_file.name} v(vhv) v(vdd) i(vsupply) i(vload_sense) v(xpump.above)",
-        ])
-        refuse_errors(name, output)
+
+        # run to each pause, and go on while the cycles are too few
+        pause = FIRST_PAUSE
+        command = f"tran 0.2n {LIMIT} 0 1n uic"
+        while True:
+            refuse_errors(name, session.send([f"stop when time > {pause}", command, "delete all"] + write))
+            waves = measure.read_waves(waves_file)
+            if enough_cycles(waves, vdd) or waves["time"][-1] >= LIMIT * (1 - 1e-6):
+                break
+            pause += PAUSE_STEP
+            command = "resume"
     finally:
         session.close()
 
-    waves = measure.read_waves(waves_file)
     t = waves["time"]
-    if t[-1] < stop * (1 - 1e-6):
-        raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s, before {stop:.4g} s")
+    if not enough_cycles(waves, vdd) and t[-1] < LIMIT * (1 - 1e-6):
+        raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s, before {LIMIT:.4g} s")
     return figures.regulation(waves, SETTLE, t[-1], vdd), drawn
 
 
@@ -164,31 +181,40 @@ def main():
     # only once in a process. Every read must therefore show that it drew the devices of the first.
     drawn = []
 
+    done = {}
+
     def regulate(name, code, vdd, temp):
+        # the same code, supply and temperature on the same draw give the same waveform
+        if (code, vdd, temp) in done:
+            return done[code, vdd, temp]
         result, devices = read(deck, folder, name, code, vdd, temp)
         if drawn and devices != drawn[0]:
             sys.exit(f"trim: {name} drew other devices than the first read of this sample")
         drawn.append(devices)
+        done[code, vdd, temp] = result
         return result
 
+    results = {}
     readings = [regulate(f"read_code{code}", code, READ_VDD, READ_TEMP)["vhv_mean_v"] for code in READ_CODES]
-    untrimmed = regulate("untrimmed", NOMINAL_CODE, corner_vdd, corner_temp)
+    results["vhv_read0_v"], results["vhv_read15_v"] = readings
+
+    # The untrimmed mean is read at the nominal code under the read's supply and temperature, where
+    # the spread before trim is judged. A corner away from those conditions has no use for it.
+    if (corner_vdd, corner_temp) == (READ_VDD, READ_TEMP):
+        results["vhv_untrimmed_v"] = regulate("untrimmed", NOMINAL_CODE, READ_VDD, READ_TEMP)["vhv_mean_v"]
     try:
         code, _ = trim.choose_code(readings, list(READ_CODES))
     except trim.TrimError as error:
         sys.exit(f"trim refused the readings {readings}: {error}")
     verify = regulate("verify", code, corner_vdd, corner_temp)
 
-    results = {
-        "vhv_read0_v": readings[0],
-        "vhv_read15_v": readings[1],
-        "vhv_untrimmed_v": untrimmed["vhv_mean_v"],
+    results.update({
         "code": code,
         "vhv_mean_v": verify["vhv_mean_v"],
         "ripple_mv": verify["ripple_mv"],
         "efficiency_pct": verify["efficiency_pct"],
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
-    }
+    })
     for name, value in results.items():
         if not np.isfinite(value):
             sys.exit(f"trim: {name} is not finite")

@@ -53,10 +53,14 @@ xrbottom3 bottom2 bottom3 VSS rhigh w=0.5u l={(0.6*rtotal/3.14/5-heads)/perlengt
 xrbottom4 bottom3 bottom4 VSS rhigh w=0.5u l={(0.6*rtotal/3.14/5-heads)/perlength} $ 0.573 meg in 5, resistance below tap 15
 xrbottom5 bottom4 VSS VSS rhigh w=0.5u l={(0.6*rtotal/3.14/5-heads)/perlength} $ 0.573 meg in 5, resistance below tap 15
 
-* capacitive divider at tap 7
-* Both capacitors are set for the ratio v(7) / 0.6 v - 1 = 3.97 less the estimated parasitics at tap 7, so the taps follow a step of VHV without waiting on the 0.5 meg string impedance.
+* capacitive dividers at tap 7, FB and FBB
+* Each node that the comparators or the trees hang on has its own divider from VHV at its resistive ratio, so a step of VHV moves tap 7, FB and FBB together and no charge crosses the switch trees. At ss the trees pass 0.6 v with little gate drive, so a divider at tap 7 alone leaves FB and FBB tens of ns behind VHV.
 xctop VHV tap7 cap_cmim w=16.3e-6 l=16.3e-6 $ 0.4 pf, large against the 70 ff spread along the top units
-xcbottom tap7 VSS cap_cmim w=22e-6 l=22e-6 $ 0.73 pf, ratio to xctop less about 0.86 pf of comparator inputs, switch junctions and string at tap 7 (simulated at tt)
+xcbottom tap7 VSS cap_cmim w=26.15e-6 l=26.15e-6 $ 1.03 pf, ratio v(7) / 0.6 v - 1 = 3.97 to xctop less about 0.55 pf of string and switch junctions at tap 7
+xcfbtop VHV FB cap_cmim w=10e-6 l=10e-6 $ 0.15 pf, small because FB and FBB add to the 2 us that the string needs after a code change
+xcfbbottom FB VSS cap_cmim w=17.4e-6 l=17.4e-6 $ 0.46 pf, ratio v(8) / 0.6 v - 1 = 4 to xcfbtop less about 0.145 pf of comparator input and switch junctions on FB
+xcfbbtop VHV FBB cap_cmim w=10e-6 l=10e-6 $ 0.15 pf, same as xcfbtop
+xcfbbbottom FBB VSS cap_cmim w=17.2e-6 l=17.2e-6 $ 0.45 pf, ratio v(6) / 0.6 v - 1 = 3.93 to xcfbbtop less the same 0.145 pf on FBB
 
 * trim bit buffers
 xmbar0p bit0_bar T0 VDDSW VDDSW sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ static, minimum
@@ -78,8 +82,8 @@ xmbit3n bit3 bit3_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.2
 
 
 * FB tree, input i on tap i
-xmfb00en tap0 bit0_bar fb_a0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um so four in series charge the comparator input in about 6 ns at tt
-xmfb00ep tap0 bit0 fb_a0 VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um so four in series charge the comparator input in about 6 ns at tt
+xmfb00en tap0 bit0_bar fb_a0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um, carries the dc level and code changes only
+xmfb00ep tap0 bit0 fb_a0 VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um, carries the dc level and code changes only
 xmfb00on tap1 bit0 fb_a0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch
 xmfb00op tap1 bit0_bar fb_a0 VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch
 xmfb01en tap2 bit0_bar fb_a1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch
@@ -140,8 +144,8 @@ xmfb30on fb_c1 bit3 FB VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 xmfb30op fb_c1 bit3_bar FB VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch
 
 * FBB tree, input i on tap i - 2
-xmfbb00en tap_minus2 bit0_bar fbb_a0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um so four in series charge the comparator input in about 6 ns at tt
-xmfbb00ep tap_minus2 bit0 fbb_a0 VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um so four in series charge the comparator input in about 6 ns at tt
+xmfbb00en tap_minus2 bit0_bar fbb_a0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um, carries the dc level and code changes only
+xmfbb00ep tap_minus2 bit0 fbb_a0 VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch, 2 um, carries the dc level and code changes only
 xmfbb00on tap_minus1 bit0 fbb_a0 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch
 xmfbb00op tap_minus1 bit0_bar fbb_a0 VDDSW sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch
 xmfbb01en tap0 bit0_bar fbb_a1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tree switch

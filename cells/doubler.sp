@@ -29,20 +29,12 @@ xselect_nb b a pwell pwell sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41
 * the isolbox is drawn tight around the four nmos, since its junction couples the falling p-well into the rising well
 xisolation pwell well VSS isolbox w=16e-6 l=14e-6
 
+* p-well hold
+* The isolbox junction couples the p-well up with the well as the pre-bias follower charges it at power-up, and leaves it 0.4 V over IN while IN is still low.
+* 0.5 pF to VSS cuts that coupling to about a third, and is still small enough for the selector to take the p-well down with the low node of the first stroke.
+xhold pwell VSS cap_cmim w=18.3e-6 l=18.3e-6
+
 * well pre-bias
 * a minimum follower holds the well near VDD - Vth before the first plate edge and turns off once the selector lifts the well above VDD
 xprebias VDD VDD well VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads, estimated
-* top-plate wiring of about 1.7 % of C, which the switch junctions and gates bring to about 3 %
-cw_a a VSS 250f
-cw_b b VSS 250f
-
-* the well's 100 fF is mostly its junction to the substrate, which the MOS model leaves out
-cw_well well VSS 100f
-cw_pwell pwell VSS 10f
-
-* bottom plate to substrate and plate wiring, about 1 % of C
-cw_pa PA VSS 150f
-cw_pb PB VSS 150f
 .ends

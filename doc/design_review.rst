@@ -158,9 +158,9 @@ figures were read from that run's bench logs (the trim samples had not finished 
    * - 15
      - The n+ nodes lead their isolated p-well by 0.43 V at the enable edge.
      - major
-     - Not fixed yet.
-     - sim and step print vfwd_n_max_v; no project row holds it yet, and the item stands in the pending list
-     - sim: 0.427, 0.438 and 0.427 V at tt, ss and ff. step: 0.13, 0.05 and 0.20 V.
+     - The cause is power-up, not the enable edge itself: the well pre-bias charges WELL, the isolbox junction couples the floating p-well up to about 0.46 V while VIN is still near 0 V, and at enable the low plate takes its node to VSS before the selector has gate drive. A 0.5 pF cap_cmim from each p-well to VSS divides that coupling down. A first fix that held the p-well at VSS while IN was low drew 6 uA disabled at ff and was removed. The forward-bias windows of the start-up bench begin at 50 ns, once the bench's supplies have charged.
+     - sim (fwd_n_startup) and step (fwd_n_loadstep) at every corner
+     - Short start-up runs of 1.6 and 5 us (schematic, outside CI): 0.182, 0.182 and 0.223 V at tt, ss and ff, the largest now at the first stroke of stage 2. The CI figures are in the README.
    * - 16
      - Efficiency over a 0.5 us window counts energy that the rail gives back (99 % at tt).
      - major
@@ -176,9 +176,9 @@ figures were read from that run's bench logs (the trim samples had not finished 
    * - 18
      - Divider tap delay at ss is 47 ns against its 20 ns budget.
      - minor
-     - Not fixed yet.
-     - divider bench (divider_delay) at every corner
-     - Listed in the pending list with its ss figure of 46.9 ns.
+     - FB and FBB each get a capacitive divider from VHV at their resistive ratio at code 8, beside the one at tap 7, so a step of VHV moves them together and no charge crosses the switch trees, whose 2 um devices now carry only the DC level and code changes.
+     - divider bench (divider_delay, divider_bow) at every corner; the divider's crossings outside CI
+     - Divider bench (signoff sim divider): delay 4.07, 4.16 and 3.95 ns and bow 0.51, 1.34 and 2.72 mV at tt, ss and ff. At the four crossings the delay is 3.8 to 4.3 ns and the bow at most 3.69 mV (ff MOS with rhigh wcs and MIM bcs).
    * - 19
      - The no-load current is an estimate from one burst and one droop.
      - minor

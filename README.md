@@ -2,7 +2,7 @@
 
 moundpump is a regulated 3.0 V charge-pump hard macro for IHP SG13G2. It runs from the 1.2 V core rail (1.1 to 1.3 V, -20 to 85 C) and supplies 0 to 100 uA into the compliance rail of a neurostimulator's current sources, with 200 pF of rail capacitance outside the macro. Four slices of two cross-coupled voltage doublers each lift VDD towards 3 x VDD, and two continuous-time comparators hold the divided output to a 0.6 V reference by gating a 10 MHz clock. Dynamic bulk selection keeps every well junction of the doublers reverse-biased while the output lags the internal nodes at start-up. A 4-bit trim tap on the divider, set once at production test, takes the mean output to within 2.5 % of 3.00 V.
 
-The circuits are hand-written SPICE on the kit's devices, the control logic is SystemVerilog synthesised to the kit's standard cells, and everything around them is Python with numpy and scipy.
+The circuits are hand-written SPICE on the kit's devices, the control logic is SystemVerilog synthesised to the kit's standard cells, and everything around them is Python with numpy and scipy. The doubler, the core that the pump repeats eight times, is drawn by `layout/doubler.py`, and every whole-pump bench simulates its extracted netlist.
 
 ## Block diagram
 
@@ -64,7 +64,7 @@ The efficiency figures leave out the control flops' own supply current, since th
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4), and about 40 s with the logic in Icarus (xtrtol 7, reltol 1e-3), both on the 100 uA regulation deck. The `chgtol=1e-16` that every whole-pump deck now sets makes a trim sample take about 1150 to 1600 s of one thread on a loaded machine. The run of `.ci/run` on a clean clone of this landing took 74 minutes of wall time (4447 s) and 548 minutes of CPU on 8 cores and ended SIGNOFF OPEN, against the plan's 30 minutes, and most of it is the 15 trim samples.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The trim bench ends each read at a count of whole regulation cycles (three, or fewer once they span 1.2 us) instead of at a fixed time, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. A trim sample took 860 to 970 s of one thread at tt, 1020 to 1150 s at ss and about 580 s at ff in `signoff sim trim --samples 2` outside CI, against 1150 to 1600 s before. CI_TIME_PLACEHOLDER
 
 ## Use
 
@@ -84,13 +84,19 @@ make test              # pytest, then signoff run on each configuration in signo
 | `make trim SEEDS=N` | production trim of N mismatch samples at each corner, results in `doc/results/` |
 | `make trim-read VOUT="2.912 3.208" CODES="0 15"` | the trim routine on tester readings, prints the code |
 | `make gmid` | gm/ID tables of the kit's LV and HV devices into `doc/gmid/` |
-| `make layout`, `make model`, `make datasheet` | not built yet, listed in `signoff/pending` |
+| `make gds` | draws the doubler into `build/layout/doubler.gds` (gdstk, with the kit's KLayout PCells) and writes its extracted netlist with Magic (`layout/extract.py`) |
+| `make layout` | `make gds`, the kit's KLayout LVS of the doubler (`layout/lvs.py --tie-ring`), a picture of the cell in `build/layout/`, and `signoff run signoff/doubler.toml` |
+| `make model`, `make datasheet` | not built yet, listed in `signoff/pending` |
 
-The tools are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`. `.ci/run` installs the Python packages and fails clearly where a tool is missing.
+The tools are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang, Magic, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, and `signoff`. `.ci/run` installs the Python packages and fails clearly where a tool is missing.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it installed. `make test` runs `signoff run` on every configuration in `signoff/`. Only its last line, SIGNOFF PASS, is signed off. Every row, block and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. `signoff/moundpump.limits.toml` is an equal copy of the locked limits.
+`signoff` is the project's sign-off tool, and the project needs it installed. `make test` runs `signoff run` on every configuration in `signoff/`: `signoff/doubler.toml` judges the drawn doubler (DRC, LVS, extraction and its stage bench), and `signoff/moundpump.toml` the whole macro. Only the last line of a run, SIGNOFF PASS, is signed off.
+
+signoff's LVS refuses the doubler's schematic, because it does not know the kit's isolbox, so `make test` runs the kit's KLayout LVS in its place (`layout/lvs.py --tie-ring`), and the refusal stands as a 'tool:' row in `signoff/pending`. The kit's deck as shipped leaves the isolbox's I terminal on a net of its own, and the script compares on a copy of the deck in which the isolbox's n+ ring is joined to that terminal (design note on the LVS of the isolbox). Two planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: `tests/faults/driver_fast_turn_on.patch` must fail driver_crossing_high, and `tests/faults/well_tie_on_out.patch` must fail the stand-in LVS.
+
+Every row, block and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. `signoff/moundpump.limits.toml` is an equal copy of the locked limits.
 
 ## Design documents
 
@@ -99,3 +105,5 @@ The tools are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys w
 | `doc/design_review.rst` | the design review's findings, their fixes, and the run that covers each |
 | `doc/notes/` | one short note for each design failure met, with its cause and fix |
 | `doc/gmid/` | gm/ID tables generated by `make gmid` |
+| `doc/results/` | runs made outside CI: the block benches at the crossings of the ranges, the divider's crossings, and the direct no-load mean |
+| `doc/doubler_layout.png` | the drawn doubler, written by `layout/picture.py` from `build/layout/doubler.gds` |
