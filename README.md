@@ -64,7 +64,7 @@ The efficiency figures leave out the control flops' own supply current, since th
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The trim bench ends each read at a count of whole regulation cycles (three, or fewer once they span 1.2 us) instead of at a fixed time, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. A trim sample took 860 to 970 s of one thread at tt, 1020 to 1150 s at ss and about 580 s at ff in `signoff sim trim --samples 2` outside CI, against 1150 to 1600 s before. CI_TIME_PLACEHOLDER
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The trim bench ends each read at a count of whole regulation cycles (three, or fewer once they span 1.2 us) instead of at a fixed time, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. A trim sample took 860 to 970 s of one thread at tt, 1020 to 1150 s at ss and about 580 s at ff in `signoff sim trim --samples 2` outside CI, against 1150 to 1600 s before. The run of `.ci/run` on a clean clone of the landing before this one took 74 minutes of wall time on 8 cores, against the plan's 30 minutes.
 
 ## Use
 
