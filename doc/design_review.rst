@@ -148,13 +148,13 @@ figures were read from that run's bench logs (the trim samples had not finished 
      - critical
      - The cause is the step control's charge floor, which lets a 1 ns step land inside a logic or comparator edge. The repeated runs take the logic as RTL in Icarus through d_cosim behind kit cells, every whole-pump deck sets ``chgtol=1e-16``, and the retries are gone, so a stopped run fails its bench.
      - every whole-pump bench at its corners in CI; logic_views (logic_views_base, logic_views_boost, logic_views_vhv) at every corner
-     - sim, step, logic_views, noload, off and ready completed in one attempt at every corner they run at. logic_views: BASE and BOOST edges within 0.065, 0.095 and 0.045 ns and mean VHV within 0.06, 0.04 and 0.13 mV at tt, ss and ff.
+     - sim, step, logic_views, noload, off and ready completed in one attempt at every corner they run at. logic_views: BASE and BOOST edges within 0.065, 0.095 and 0.045 ns and mean VHV within 0.06, 0.04 and 0.13 mV at tt, ss and ff. The cosimulated decks were also tried at the default charge floor, which costs 0.44 of the CPU, but one trim read at ss stopped at 0.50 us, and the no-load deck at reltol 1e-3 stopped at the first regeneration of ABOVE, so both settings stay (design note on the cosimulated decks' charge floor).
    * - 14
      - A whole-pump microsecond costs 210 s of one thread, against 3 minutes for a 30 us run.
      - major
      - Logic in Icarus, with ``xtrtol=7`` to undo the tightening of trtol that any XSPICE device brings (0.61 of the CPU, 0.06 mV on mean VHV), and reltol 1e-3 in the cosimulated decks (0.47 to 0.51 of the CPU, mean VHV moved by 0.14 to 0.16 mV and ripple by 0.07 to 0.11 mV on the heavy and a 50 uA regulation deck at tt).
      - CPU of one whole-pump microsecond at tt for each view and the CI wall time, in the README
-     - See the README, section Simulation cost.
+     - The trim bench now ends each read after a count of whole regulation cycles, reuses a read it has already run and reads the untrimmed mean only where vhv_sigma judges it, which took a sample from 1150 to 1600 s to about 580 to 1150 s of one thread. The CPU figures and the CI wall time are in the README, section Simulation cost.
    * - 15
      - The n+ nodes lead their isolated p-well by 0.43 V at the enable edge.
      - major

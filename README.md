@@ -41,26 +41,33 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-Every block is transistors on the kit, and no block is drawn yet, so every figure below comes from schematic simulation. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. The logic_views bench holds the two views to each other. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run signoff/moundpump.toml`), in which every whole-pump bench completed in one attempt.
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt except two trim reads at ss, listed below.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.994 V | 2.977 V | 2.996 V | met |
-| Settling from enable (t_settle), `signoff sim sim` outside CI | 20 us | 2.92 us | 4.56 us | 2.56 us | met |
-| PMOS forward bias at start-up (fwd_startup) | 0.3 V | 0.170 V | 0.137 V | 0.193 V | met |
-| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.141 V | 0.094 V | 0.180 V | met |
-| n+ under its p-well at start-up (vfwd_n, no row yet) | 0.3 V | 0.427 V | 0.438 V | 0.427 V | missed, listed |
-| Trimmed mean VHV (vhv_trimmed), two samples a corner, `signoff sim trim` outside CI | 2.925 to 3.075 V | 2.992 to 3.005 V | 3.002 to 3.009 V | 2.993 to 3.003 V | met in those samples |
-| Efficiency at the trimmed code, same runs | 45 % | 65.4 % | 62.7 to 63.1 % | 52.5 to 55.2 % | met in those samples |
-| Ripple at the trimmed code, same runs | 150 mV | 40 to 41 mV | 86 to 101 mV | 52 to 79 mV | met in those samples |
-| No-load supply current (idd_noload) | 20 uA | 15.8 uA | | | met |
-| Disabled supply current at 85 C (idd_off), `signoff sim off` outside CI | 200 nA | 34.9 nA | 8.3 nA | 164 nA | met |
-| READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.33 mV, 0.33 mV | | | met |
-| Logic views, BASE and BOOST edges | 0.2 ns | 0.065 ns | 0.095 ns | 0.045 ns | met |
-| Logic views, mean VHV | 2 mV | 0.06 mV | 0.04 mV | 0.13 mV | met |
-| Divider tap delay, first cut's CI run | 20 ns | 6.3 ns | 46.9 ns | 4.6 ns | missed at ss, listed |
+| Row | Limit | tt | ss | ff | Simulated | Status |
+|---|---|---|---|---|---|---|
+| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.991 V | 2.973 V | 2.995 V | extracted core | met |
+| Settling from enable (t_settle) | 20 us | 3.71 us | 4.52 us | 3.18 us | extracted core | met |
+| PMOS forward bias at start-up (fwd_startup) | 0.3 V | 0.150 V | 0.146 V | 0.172 V | extracted core | met |
+| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.119 V | 0.102 V | 0.154 V | extracted core | met |
+| p-well over its n+ terminals at start-up (fwd_n_startup) | 0.3 V | 0.178 V | 0.186 V | 0.216 V | extracted core | met |
+| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.145 V | 0.074 V | 0.217 V | extracted core | met |
+| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.999 to 3.007 V | 2.994 to 3.003 V in 3 samples, 2 stopped | 2.991 to 3.001 V | extracted core | met in 13 samples, 2 runs stopped, listed |
+| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 65.6 to 68.5 % | 66.6 to 69.6 %, 3 samples | 49.7 to 52.6 % | extracted core | met in 13 samples, listed |
+| Ripple at the trimmed code, same samples (ripple) | 150 mV | 36 to 46 mV | 87 to 92 mV, 3 samples | 55 to 78 mV | extracted core | met in 13 samples, listed |
+| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | TRIM_LOW | | | extracted core | met |
+| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.987 V | 2.987 V | 2.975 V | extracted core | met |
+| No-load supply current (idd_noload) | 20 uA | 15.9 uA | | | extracted core | met |
+| Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.3 nA | 164 nA | extracted core | met |
+| READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.40 mV, 0.40 mV | | | extracted core | met |
+| Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.065 ns | 0.095 ns | 0.045 ns | extracted core | met |
+| Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.06 mV | 0.05 mV | 0.09 mV | extracted core | met |
+| Divider tap delay (divider_delay) | 20 ns | 4.07 ns | 4.16 ns | 3.95 ns | schematic | met |
+| Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
+| One drawn stage from rest (stage_forward_bias, `signoff/doubler.toml`) | 0.3 V | 0.139 V | 0.167 V | 0.158 V | extracted core | met |
 
-The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there; the noload bench measures it at transistor level. The block rows of the first cut (driver, comparator, divider bow, power switch) are unchanged circuits and are judged in every CI run. Every row that misses and every part not built yet stands in `signoff/pending`.
+Every trimmed sample chose code 8 or 9. Two of the five ss samples stopped with "timestep too small" in their code-15 read, one at its first time point and one at 3.80 us, so the three trim rows stand in `signoff/pending` until that cause is found, with the figures of the other 13 samples. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
+
+The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
 ## Simulation cost
 
