@@ -54,7 +54,7 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.999 to 3.007 V | 2.994 to 3.003 V in 3 samples, 2 stopped | 2.991 to 3.001 V | extracted core | met in 13 samples, 2 runs stopped, listed |
 | Efficiency at the trimmed code, same samples (efficiency) | 45 % | 65.6 to 68.5 % | 66.6 to 69.6 %, 3 samples | 49.7 to 52.6 % | extracted core | met in 13 samples, listed |
 | Ripple at the trimmed code, same samples (ripple) | 150 mV | 36 to 46 mV | 87 to 92 mV, 3 samples | 55 to 78 mV | extracted core | met in 13 samples, listed |
-| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | TRIM_LOW | | | extracted core | met |
+| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 3.000 V, code 8, ripple 25 mV | | | extracted core | met |
 | Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.987 V | 2.987 V | 2.975 V | extracted core | met |
 | No-load supply current (idd_noload) | 20 uA | 15.9 uA | | | extracted core | met |
 | Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.3 nA | 164 nA | extracted core | met |
@@ -71,7 +71,7 @@ The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,74
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The trim bench ends each read at a count of whole regulation cycles (three, or fewer once they span 1.2 us) instead of at a fixed time, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. A trim sample took 860 to 970 s of one thread at tt, 1020 to 1150 s at ss and about 580 s at ff in `signoff sim trim --samples 2` outside CI, against 1150 to 1600 s before. The run of `.ci/run` on a clean clone of the landing before this one took 74 minutes of wall time on 8 cores, against the plan's 30 minutes.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The trim bench ends each read at a count of whole regulation cycles (three, or fewer once they span 1.2 us) instead of at a fixed time, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. A trim sample took 860 to 970 s of one thread at tt, 1020 to 1150 s at ss and about 580 s at ff in `signoff sim trim --samples 2` outside CI, against 1150 to 1600 s before. The run of `.ci/run` on a clean clone of this landing's circuit (commit before the pending rows of the stopped ss trim reads) took 67 minutes of wall time and 452 minutes of CPU on 8 cores, against the plan's 30 minutes and the previous landing's 74. Its `signoff run signoff/moundpump.toml` ended SIGNOFF FAIL on the two stopped ss trim samples alone, which the pending list has named since. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
 
 ## Use
 
