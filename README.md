@@ -65,7 +65,7 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
 | One drawn stage from rest (stage_forward_bias, `signoff/doubler.toml`) | 0.3 V | 0.139 V | 0.167 V | 0.158 V | extracted core | met |
 
-Every trimmed sample chose code 8 or 9. Two of the five ss samples stopped with "timestep too small" in their code-15 read, one at its first time point and one at 3.80 us, so the three trim rows stand in `signoff/pending` until that cause is found, with the figures of the other 13 samples. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. Two of the five ss samples stopped with "timestep too small" in their code-15 read, one at its first time point and one at 3.80 us, so the three trim rows stand in `signoff/pending` until that cause is found, with the figures of the other 13 samples. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
