@@ -14,7 +14,7 @@ vload load_enable 0 1
 .options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set num_threads=1
-tran 0.2n 3u 0 1n uic
+tran 0.2n 3u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata heavy.txt v(vhv) i(vsupply) v(xpump.above)

@@ -15,7 +15,7 @@ vload load_enable 0 0
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-tran 0.2n 4.3u 0 1n uic
+tran 0.2n 4.3u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata noload.txt v(vhv) i(vsupply)

@@ -25,17 +25,18 @@ READ_TEMP = 27.0
 READ_CODES = (0, 15)
 NOMINAL_CODE = 8
 LOAD = 50e-6
-SETTLE = 1.0e-6
 
-# A read ends at the rising edge of ABOVE that completes CYCLES whole regulation cycles after
-# SETTLE, or fewer cycles once they span SPAN. It pauses every PAUSE_STEP from FIRST_PAUSE to look.
-CYCLES = 3
-SPAN = 1.2e-6
-FIRST_PAUSE = 2.2e-6
+# The control logic leaves reset about 0.25 us after the start and runs all four slices until ABOVE
+# rises, which lifts the rail over its set point. Whole cycles therefore count from the second rising
+# edge of ABOVE after RELEASE, and a read ends at the first rising edge at which they span SPAN. It
+# pauses every PAUSE_STEP from FIRST_PAUSE to look.
+RELEASE = 0.3e-6
+SPAN = 0.6e-6
+FIRST_PAUSE = 1.5e-6
 PAUSE_STEP = 0.3e-6
 # At code 15 the base slice alone can balance 50 uA a few mV under the set point, and BOOST then
 # joins only after 16 clock periods, so a cycle there lasts up to 2.1 us (slow corner). A read that
-# holds no whole cycle by LIMIT fails.
+# holds too few cycles by LIMIT fails.
 LIMIT = 5.5e-6
 OFFSET = 0.0
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -128,11 +129,16 @@ def drawn_devices(listing):
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
+def counted_edges(waves, supply):
+    """Rising edges of ABOVE from the one that opens the first counted cycle."""
+    edges = measure.rising_edges(waves["time"], waves["v(xpump.above)"], supply)
+    return edges[edges >= RELEASE][1:]
+
+
 def enough_cycles(waves, supply):
     """Whether the waveform so far holds the whole regulation cycles that a read needs."""
-    edges = measure.rising_edges(waves["time"], waves["v(xpump.above)"], supply)
-    edges = edges[edges >= SETTLE]
-    return len(edges) > CYCLES or (len(edges) >= 2 and edges[-1] - edges[0] >= SPAN)
+    edges = counted_edges(waves, supply)
+    return len(edges) >= 2 and edges[-1] - edges[0] >= SPAN
 
 
 def read(deck, folder, name, code, vdd, temp):
@@ -154,7 +160,7 @@ def read(deck, folder, name, code, vdd, temp):
 
         # run to each pause, and go on while the cycles are too few
         pause = FIRST_PAUSE
-        command = f"tran 0.2n {LIMIT} 0 1n uic"
+        command = f"tran 0.2n {LIMIT} 0 1n"
         while True:
             refuse_errors(name, session.send([f"stop when time > {pause}", command, "delete all"] + write))
             waves = measure.read_waves(waves_file)
@@ -166,9 +172,10 @@ def read(deck, folder, name, code, vdd, temp):
         session.close()
 
     t = waves["time"]
-    if not enough_cycles(waves, vdd) and t[-1] < LIMIT * (1 - 1e-6):
-        raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s, before {LIMIT:.4g} s")
-    return figures.regulation(waves, SETTLE, t[-1], vdd), drawn
+    if not enough_cycles(waves, vdd):
+        raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s without whole regulation "
+                           f"cycles spanning {SPAN:.4g} s after the start-up burst")
+    return figures.regulation(waves, counted_edges(waves, vdd)[0], t[-1], vdd), drawn
 
 
 def main():
