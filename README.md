@@ -41,22 +41,23 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt except two trim reads at ss, listed below.
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt.
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
 | Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.991 V | 2.973 V | 2.995 V | extracted core | met |
 | Settling from enable (t_settle) | 20 us | 3.71 us | 4.52 us | 3.18 us | extracted core | met |
 | PMOS forward bias at start-up (fwd_startup) | 0.3 V | 0.150 V | 0.146 V | 0.172 V | extracted core | met |
-| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.119 V | 0.102 V | 0.154 V | extracted core | met |
+| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.092 V | 0.092 V | 0.112 V | extracted core | met |
 | p-well over its n+ terminals at start-up (fwd_n_startup) | 0.3 V | 0.178 V | 0.186 V | 0.216 V | extracted core | met |
-| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.145 V | 0.074 V | 0.217 V | extracted core | met |
-| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.999 to 3.007 V | 2.994 to 3.003 V in 3 samples, 2 stopped | 2.991 to 3.001 V | extracted core | met in 13 samples, 2 runs stopped, listed |
-| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 65.6 to 68.5 % | 66.6 to 69.6 %, 3 samples | 49.7 to 52.6 % | extracted core | met in 13 samples, listed |
-| Ripple at the trimmed code, same samples (ripple) | 150 mV | 36 to 46 mV | 87 to 92 mV, 3 samples | 55 to 78 mV | extracted core | met in 13 samples, listed |
-| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 3.000 V, code 8, ripple 25 mV | | | extracted core | met |
-| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.987 V | 2.987 V | 2.975 V | extracted core | met |
-| No-load supply current (idd_noload) | 20 uA | 15.9 uA | | | extracted core | met |
+| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.104 V | 0.076 V | 0.137 V | extracted core | met |
+| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.999 to 3.008 V | 2.979 to 2.994 V | 2.999 to 3.011 V | extracted core | met |
+| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 66.9 to 70.7 % | 65.4 to 68.0 % | 51.8 to 55.3 % | extracted core | met |
+| Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 35 mV | 64 to 85 mV | 45 to 50 mV | extracted core | met |
+| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.998 V, code 8, ripple 22 mV | | | extracted core | met |
+| Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.24 % | | | extracted core | met |
+| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.975 V | 2.974 V | 2.976 V | extracted core | met |
+| No-load supply current (idd_noload) | 20 uA | 17.1 uA | | | extracted core | met |
 | Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.3 nA | 164 nA | extracted core | met |
 | READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.40 mV, 0.40 mV | | | extracted core | met |
 | Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.065 ns | 0.095 ns | 0.045 ns | extracted core | met |
@@ -65,13 +66,13 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
 | One drawn stage from rest (stage_forward_bias, `signoff/doubler.toml`) | 0.3 V | 0.139 V | 0.167 V | 0.158 V | extracted core | met |
 
-The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. Two of the five ss samples stopped with "timestep too small" in their code-15 read, one at its first time point and one at 3.80 us, so the three trim rows stand in `signoff/pending` until that cause is found, with the figures of the other 13 samples. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. The benches that start in regulation now solve an operating point first (design note on the regulating start), which ended the two stops of ss trim reads in the previous landing's run and moved the figures of the benches that start there: against the previous landing's run, heavy reads 12 to 13 mV lower at tt and ss and 1 mV higher at ff, noload 1.2 uA higher, and the load step's forward biases up to 0.08 V lower. The old start under `uic` left FB up to 50 mV off the rail's share for most of a microsecond, which is the likely reason for the heavy and noload shifts, but no run separated that cause. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The trim bench ends each read at a count of whole regulation cycles (three, or fewer once they span 1.2 us) instead of at a fixed time, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. A trim sample took 860 to 970 s of one thread at tt, 1020 to 1150 s at ss and about 580 s at ff in `signoff sim trim --samples 2` outside CI, against 1150 to 1600 s before. The run of `.ci/run` on a clean clone of this landing's circuit (commit before the pending rows of the stopped ss trim reads) took 67 minutes of wall time and 452 minutes of CPU on 8 cores, against the plan's 30 minutes and the previous landing's 74. Its `signoff run signoff/moundpump.toml` ended SIGNOFF FAIL on the two stopped ss trim samples alone, which the pending list has named since. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing's circuit and benches, a trim sample took 710 to 871 s of one thread at tt, 538 to 618 s at ff and 1010 to 1887 s at ss, where the verify read at 1.1 V and -20 C of one sample fell back to the transient operating point. That run took 71 minutes of wall time and 476 minutes of CPU on 8 cores, against the plan's 30 minutes and the previous landing's 67, and both configurations ended SIGNOFF OPEN. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
 
 ## Use
 
@@ -112,5 +113,5 @@ Every row, block and fault of the specification that is not met or not built yet
 | `doc/design_review.rst` | the design review's findings, their fixes, and the run that covers each |
 | `doc/notes/` | one short note for each design failure met, with its cause and fix |
 | `doc/gmid/` | gm/ID tables generated by `make gmid` |
-| `doc/results/` | runs made outside CI: the block benches at the crossings of the ranges, the divider's crossings, and the direct no-load mean |
+| `doc/results/` | runs made outside CI: the block benches at the crossings of the ranges, the divider's crossings, the direct no-load mean, and the parts of `make corners`, `make mc` and `make trim` that were run |
 | `doc/doubler_layout.png` | the drawn doubler, written by `layout/picture.py` from `build/layout/doubler.gds` |
