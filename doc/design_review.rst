@@ -155,7 +155,7 @@ figures were read from that run's bench logs (the trim samples had not finished 
      - major
      - Logic in Icarus, with ``xtrtol=7`` to undo the tightening of trtol that any XSPICE device brings (0.61 of the CPU, 0.06 mV on mean VHV), and reltol 1e-3 in the cosimulated decks (0.47 to 0.51 of the CPU, mean VHV moved by 0.14 to 0.16 mV and ripple by 0.07 to 0.11 mV on the heavy and a 50 uA regulation deck at tt).
      - CPU of one whole-pump microsecond at tt for each view and the CI wall time, in the README
-     - The trim bench now ends each read after a count of whole regulation cycles, reuses a read it has already run and reads the untrimmed mean only where vhv_sigma judges it, which took a sample from 1150 to 1600 s to about 580 to 1150 s of one thread. The CPU figures and the CI wall time are in the README, section Simulation cost.
+     - The trim bench now ends each read after a count of whole regulation cycles, reuses a read it has already run and reads the untrimmed mean only where vhv_sigma judges it, which took a sample from 1150 to 1600 s to about 580 to 1150 s of one thread. The extracted doubler's fingers are joined into one device each, which cut the whole pump's compact-model instances from 899 to 739 and the first 2 us of the tt start-up deck from 152 to 120 s (design note on extracted fingers). The CPU figures and the CI wall time are in the README, section Simulation cost.
    * - 15
      - The n+ nodes lead their isolated p-well by 0.43 V at the enable edge.
      - major
