@@ -117,14 +117,25 @@ def merge_fingers(body):
             group["area"][net] = group["area"].get(net, 0.0) + number(values[area])
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(values[perimeter])
     merged = []
-    for index, ((model, gate, bulk, _, width, length), group) in enumerate(groups.items()):
+    ordered = sorted(groups.items(), key=lambda item: (item[0][:3], sorted(item[0][3]), item[0][4:]))
+    for index, ((model, gate, bulk, _, width, length), group) in enumerate(ordered):
         drain, source = group["nets"]
         area, perimeter = group["area"], group["perimeter"]
         fingers = group["fingers"]
         merged.append(f"xm{index} {drain} {gate} {source} {bulk} {model} w={number(width) * fingers:.4g} "
                       f"l={length} ng={fingers} ad={area[drain]:.4g} as={area[source]:.4g} "
                       f"pd={perimeter[drain]:.4g} ps={perimeter[source]:.4g}")
-    return merged + others
+    return merged + in_order(others)
+
+
+def in_order(lines):
+    """Puts the wiring capacitors and the other lines in an order and orientation of their own.
+    Magic writes them in a different order from run to run, and the order moves every time step of a
+    whole-pump run, so a run that completes once may stop on the next extraction."""
+    capacitors = sorted((sorted(words[1:3]), words[3]) for words in (line.split() for line in lines)
+                        if words[0].startswith("C"))
+    rest = sorted(line for line in lines if not line.startswith("C"))
+    return rest + [f"C{index} {nets[0]} {nets[1]} {value}" for index, (nets, value) in enumerate(capacitors)]
 
 
 def magic_script(gds, cell, spice, boxes):

@@ -41,7 +41,7 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt.
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of the previous landing (bench logs of `signoff run`), whose extracted doubler still held Magic's split fingers and in which every whole-pump run completed in one attempt. The clean-clone run of this landing, with the fingers joined, failed one run: the code-15 trim read of ff sample 5 stopped, which left vhv_trimmed, efficiency and ripple at ff without that sample (design note on the extraction order). Its other figures were not copied into this table.
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,74
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing's circuit and benches, a trim sample took 710 to 871 s of one thread at tt, 538 to 618 s at ff and 1010 to 1887 s at ss, where the verify read at 1.1 V and -20 C of one sample fell back to the transient operating point. That run took 71 minutes of wall time and 476 minutes of CPU on 8 cores, against the plan's 30 minutes and the previous landing's 67, and both configurations ended SIGNOFF OPEN. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing's circuit and benches, a trim sample took 710 to 871 s of one thread at tt, 538 to 618 s at ff and 1010 to 1887 s at ss, where the verify read at 1.1 V and -20 C of one sample fell back to the transient operating point. That run took 71 minutes of wall time and 476 minutes of CPU on 8 cores, against the plan's 30 minutes and the previous landing's 67, and both configurations ended SIGNOFF OPEN. The extracted doubler's fingers are now joined into one device each, which cut the whole pump's compact-model instances from 899 to 739 (design note on extracted fingers). The clean-clone run of this landing, in which one trim read stopped, then took 53 minutes of wall time and 361 minutes of CPU, and the nominal start-up run at tt 1108 s of one thread on a loaded machine against 1348 s in the earlier CI run. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
 
 ## Use
 
