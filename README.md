@@ -64,7 +64,7 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.06 mV | 0.05 mV | 0.09 mV | extracted core | met |
 | Divider tap delay (divider_delay) | 20 ns | 4.07 ns | 4.16 ns | 3.95 ns | schematic | met |
 | Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
-| One drawn stage from rest (stage_forward_bias, `signoff/doubler.toml`) | 0.3 V | 0.139 V | 0.167 V | 0.158 V | extracted core | met |
+| One drawn stage from rest (stage_forward_bias, `signoff run signoff/doubler.toml` on this landing's joined fingers) | 0.3 V | 0.149 V | 0.186 V | 0.166 V | extracted core | met |
 
 The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. The benches that start in regulation now solve an operating point first (design note on the regulating start), which ended the two stops of ss trim reads in the previous landing's run and moved the figures of the benches that start there: against the previous landing's run, heavy reads 12 to 13 mV lower at tt and ss and 1 mV higher at ff, noload 1.2 uA higher, and the load step's forward biases up to 0.08 V lower. The old start under `uic` left FB up to 50 mV off the rail's share for most of a microsecond, which is the likely reason for the heavy and noload shifts, but no run separated that cause. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
 
