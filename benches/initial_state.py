@@ -76,6 +76,10 @@ def main():
         ".ic v(xpump.base_ph1)=0 v(xpump.base_ph2)={vdd} v(xpump.boost_ph1)=0 v(xpump.boost_ph2)={vdd}",
         "* the reset delay starts empty, so the control logic is reset before it runs",
         ".ic v(xpump.xpower.delayed)=0",
+        "* Each comparator output is held on the side that its input takes, since with FB on the"
+        " reference the hysteresis loop leaves the operating point bistable.",
+        ".ic v(xpump.above)={offset>0 ? vdd : 0} v(xpump.xabove.outbar)={offset>0 ? 0 : vdd}",
+        ".ic v(xpump.low)={offset<-0.04 ? vdd : 0} v(xpump.xlow.outbar)={offset<-0.04 ? 0 : vdd}",
     ]
     for s in range(SLICES):
         p = f"xpump.xs{s}"
