@@ -41,38 +41,38 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of the previous landing (bench logs of `signoff run`), whose extracted doubler still held Magic's split fingers and in which every whole-pump run completed in one attempt. The clean-clone run of this landing, with the fingers joined, failed one run: the code-15 trim read of ff sample 5 stopped, which left vhv_trimmed, efficiency and ripple at ff without that sample (design note on the extraction order). Its other figures were not copied into this table.
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing's circuit and benches (bench logs of `signoff run`), on the extracted doubler with its fingers joined and written in a fixed order, in which every whole-pump run completed in one attempt. Before the comparator outputs were held in the regulating start, the ff verify of trim sample 5 failed its operating point on that netlist (design note on the regulating start with both comparators on their trip points).
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
-| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.991 V | 2.973 V | 2.995 V | extracted core | met |
-| Settling from enable (t_settle) | 20 us | 3.71 us | 4.52 us | 3.18 us | extracted core | met |
+| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.992 V | 2.972 V | 2.995 V | extracted core | met |
+| Settling from enable (t_settle) | 20 us | 3.70 us | 4.50 us | 3.19 us | extracted core | met |
 | PMOS forward bias at start-up (fwd_startup) | 0.3 V | 0.150 V | 0.146 V | 0.172 V | extracted core | met |
-| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.092 V | 0.092 V | 0.112 V | extracted core | met |
-| p-well over its n+ terminals at start-up (fwd_n_startup) | 0.3 V | 0.178 V | 0.186 V | 0.216 V | extracted core | met |
-| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.104 V | 0.076 V | 0.137 V | extracted core | met |
-| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.999 to 3.008 V | 2.979 to 2.994 V | 2.999 to 3.011 V | extracted core | met |
-| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 66.9 to 70.7 % | 65.4 to 68.0 % | 51.8 to 55.3 % | extracted core | met |
-| Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 35 mV | 64 to 85 mV | 45 to 50 mV | extracted core | met |
-| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.998 V, code 8, ripple 22 mV | | | extracted core | met |
-| Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.24 % | | | extracted core | met |
-| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.975 V | 2.974 V | 2.976 V | extracted core | met |
+| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.091 V | 0.091 V | 0.111 V | extracted core | met |
+| p-well over its n+ terminals at start-up (fwd_n_startup) | 0.3 V | 0.179 V | 0.186 V | 0.218 V | extracted core | met |
+| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.104 V | 0.075 V | 0.136 V | extracted core | met |
+| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.994 to 3.007 V | 2.982 to 2.995 V | 2.994 to 3.008 V | extracted core | met |
+| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 63.9 to 67.7 % | 65.7 to 67.4 % | 49.9 to 54.6 % | extracted core | met |
+| Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 35 mV | 64 to 84 mV | 43 to 48 mV | extracted core | met |
+| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.998 V, code 8, ripple 23 mV | | | extracted core | met |
+| Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.23 % | | | extracted core | met |
+| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.976 V | 2.976 V | 2.978 V | extracted core | met |
 | No-load supply current (idd_noload) | 20 uA | 17.1 uA | | | extracted core | met |
 | Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.3 nA | 164 nA | extracted core | met |
 | READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.40 mV, 0.40 mV | | | extracted core | met |
-| Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.065 ns | 0.095 ns | 0.045 ns | extracted core | met |
+| Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.065 ns | 0.094 ns | 0.045 ns | extracted core | met |
 | Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.06 mV | 0.05 mV | 0.09 mV | extracted core | met |
 | Divider tap delay (divider_delay) | 20 ns | 4.07 ns | 4.16 ns | 3.95 ns | schematic | met |
 | Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
 | One drawn stage from rest (stage_forward_bias, `signoff run signoff/doubler.toml` on this landing's joined fingers) | 0.3 V | 0.149 V | 0.186 V | 0.166 V | extracted core | met |
 
-The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. The benches that start in regulation now solve an operating point first (design note on the regulating start), which ended the two stops of ss trim reads in the previous landing's run and moved the figures of the benches that start there: against the previous landing's run, heavy reads 12 to 13 mV lower at tt and ss and 1 mV higher at ff, noload 1.2 uA higher, and the load step's forward biases up to 0.08 V lower. The old start under `uic` left FB up to 50 mV off the rail's share for most of a microsecond, which is the likely reason for the heavy and noload shifts, but no run separated that cause. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. The benches that start in regulation now solve an operating point first (design note on the regulating start), which ended the two stops of ss trim reads in an earlier CI run and moved the figures of the benches that start there: against that run, heavy reads 12 to 13 mV lower at tt and ss and 1 mV higher at ff, noload 1.2 uA higher, and the load step's forward biases up to 0.08 V lower. The old start under `uic` left FB up to 50 mV off the rail's share for most of a microsecond, which is the likely reason for the heavy and noload shifts, but no run separated that cause. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing's circuit and benches, a trim sample took 710 to 871 s of one thread at tt, 538 to 618 s at ff and 1010 to 1887 s at ss, where the verify read at 1.1 V and -20 C of one sample fell back to the transient operating point. That run took 71 minutes of wall time and 476 minutes of CPU on 8 cores, against the plan's 30 minutes and the previous landing's 67, and both configurations ended SIGNOFF OPEN. The extracted doubler's fingers are now joined into one device each, which cut the whole pump's compact-model instances from 899 to 739 (design note on extracted fingers). The clean-clone run of this landing, in which one trim read stopped, then took 53 minutes of wall time and 361 minutes of CPU, and the nominal start-up run at tt 1108 s of one thread on a loaded machine against 1348 s in the earlier CI run. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing, a trim sample took 580 to 640 s of one thread at tt, 457 to 532 s at ff and 910 to 1233 s at ss, and the nominal start-up run at tt took 1104 s. Joining the extracted fingers into one device each cut the whole pump's compact-model instances from 899 to 739 (design note on extracted fingers), and the run took 54 minutes of wall time and 374 minutes of CPU on 8 cores, against the plan's 30 minutes and 71 minutes before the join. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
 
 ## Use
 
