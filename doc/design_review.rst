@@ -148,7 +148,7 @@ figures were read from that run's bench logs (the trim samples had not finished 
      - critical
      - The cause is the step control's charge floor, which lets a 1 ns step land inside a logic or comparator edge. The repeated runs take the logic as RTL in Icarus through d_cosim behind kit cells, every whole-pump deck sets ``chgtol=1e-16``, and the retries are gone, so a stopped run fails its bench.
      - every whole-pump bench at its corners in CI; logic_views (logic_views_base, logic_views_boost, logic_views_vhv) at every corner
-     - In the run of ``.ci/run`` on the split fingers every whole-pump run completed in one attempt at every corner it runs at, all 15 trim samples included. The run after the fingers were joined stopped the code-15 read of ff sample 5, which the same draw had completed in a sweep an hour earlier from an extraction whose capacitors Magic had written in another order. The extraction is now written in a fixed order (design note on the extraction order), and the stop's cause is not found. In the previous landing's run two ss trim reads had stopped, one at its first time point from an initial state that left each driver's rail at 0 V under a high plate, and one at 3.80 us, which the same deck ran past when it paused once instead of six times. The benches that start in regulation now start from an operating point with the charge nodes held (design note on the regulating start), and the 3.80 us stop's own cause is not found.
+     - In the run of ``.ci/run`` on the split fingers every whole-pump run completed in one attempt at every corner it runs at, all 15 trim samples included. The run after the fingers were joined stopped the code-15 read of ff sample 5, which the same draw had completed in a sweep an hour earlier from an extraction whose capacitors Magic had written in another order. The extraction is now written in a fixed order (design note on the extraction order), and the stop's cause is not found. In the previous landing's run two ss trim reads had stopped, one at its first time point from an initial state that left each driver's rail at 0 V under a high plate, and one at 3.80 us, which the same deck ran past when it paused once instead of six times. The benches that start in regulation now start from an operating point with the charge nodes held (design note on the regulating start), and the 3.80 us stop's own cause is not found. On the fixed-order extraction the ff verify of trim sample 5 then failed its operating point, because the initial state put both comparators on their trip points, where the hysteresis leaves two solutions. The regulating start now holds each comparator output on its side (design note on the regulating start with both comparators on their trip points), and in the clean-clone run of ``.ci/run`` with that start every whole-pump run completed in one attempt.
        Earlier runs: sim, step, logic_views, noload, off and ready completed in one attempt at every corner they run at. logic_views: BASE and BOOST edges within 0.065, 0.095 and 0.045 ns and mean VHV within 0.06, 0.04 and 0.13 mV at tt, ss and ff. The cosimulated decks were also tried at the default charge floor, which costs 0.44 of the CPU, but one trim read at ss stopped at 0.50 us, and the no-load deck at reltol 1e-3 stopped at the first regeneration of ABOVE, so both settings stay (design note on the cosimulated decks' charge floor).
    * - 14
      - A whole-pump microsecond costs 210 s of one thread, against 3 minutes for a 30 us run.

@@ -34,7 +34,7 @@ All 16 finished samples meet vhv_trimmed (2.925 to 3.075 V), efficiency (45 %) a
 
 ## ff
 
-This run used two cores (`signoff sim signoff/moundpump.toml trim --corner ff --samples 20 -j 2`) on the joined fingers, with 6 to 11 simulations sharing 8 cores. The reads ran at ff, 27 C and 1.2 V, and the verify at ff, 85 C and 1.3 V.
+This run used two cores (`signoff sim signoff/moundpump.toml trim --corner ff --samples 20 -j 2`) on the joined fingers, with 6 to 11 simulations sharing 8 cores. It ran before the extraction was written in a fixed order and before the regulating start held the comparator outputs, and on the fixed-order extraction without that hold the verify of sample 5 failed its operating point (design note on the regulating start with both comparators on their trip points). The reads ran at ff, 27 C and 1.2 V, and the verify at ff, 85 C and 1.3 V.
 
 | Sample | Reading at code 0 | Reading at code 15 | Code | Trimmed mean VHV | Ripple | Efficiency | CPU |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Every sample and the verify at 1.14 V completed in one attempt and meet vhv_trim
 
 ## ss
 
-This run used five cores (`signoff sim signoff/moundpump.toml trim --corner ss --samples 20 -j 5`) on the joined fingers, with 9 to 11 simulations sharing 8 cores, and was stopped after 50 minutes to free the machine for the clean-clone CI run. Sample 7 was then in its verify read, and samples 11 to 20 and the verify at 1.14 V had not started or not finished. The reads ran at ss, 27 C and 1.2 V, and the verify at ss, -20 C and 1.1 V. The operating points of sample 7's three reads needed true gmin stepping after dynamic gmin stepping failed.
+This run used five cores (`signoff sim signoff/moundpump.toml trim --corner ss --samples 20 -j 5`) on the joined fingers, before the regulating start held the comparator outputs, with 9 to 11 simulations sharing 8 cores, and was stopped after 50 minutes to free the machine for the clean-clone CI run. Sample 7 was then in its verify read, and samples 11 to 20 and the verify at 1.14 V had not started or not finished. The reads ran at ss, 27 C and 1.2 V, and the verify at ss, -20 C and 1.1 V. The operating points of sample 7's three reads needed true gmin stepping after dynamic gmin stepping failed.
 
 | Sample | Reading at code 0 | Reading at code 15 | Code | Trimmed mean VHV | Ripple | Efficiency | CPU |
 |---|---|---|---|---|---|---|---|
