@@ -56,5 +56,8 @@ meas tran currentlow avg i(vsupply) from=81.5u to=82u
 meas tran currenthigh avg i(vsupply) from=82.5u to=83u
 let current = max(-currentlow, -currenthigh) * 1e6
 echo "comparator_current_ua = $&current"
+
+* cpu of this run
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -82,5 +82,8 @@ meas tran fbdelay trig v(vhv) val=3.025 rise=1 td=97u targ v(fb) val=$&fblevel r
 meas tran fbbdelay trig v(vhv) val=3.025 rise=1 td=97u targ v(fbb) val=$&fbblevel rise=1 td=97u
 let delay = max(fbdelay, fbbdelay) * 1e9
 echo "divider_delay_ns = $&delay"
+
+* cpu of this run
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -88,5 +88,8 @@ let plate_rise_ns = max(rise_a, rise_b) * 1e9
 let plate_fall_ns = max(fall_a, fall_b) * 1e9
 echo "plate_rise_ns = $&plate_rise_ns"
 echo "plate_fall_ns = $&plate_fall_ns"
+
+* cpu of this run
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

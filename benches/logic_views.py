@@ -3,6 +3,7 @@ transistor level, and prints how far BASE, BOOST and the mean of VHV move betwee
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -75,6 +76,8 @@ def main():
     figures["vhv_mean_shift_mv"] = 1e3 * abs(means[0] - means[1])
     figures["cpu_cosim_s"] = results["cosim"][1]
     figures["cpu_transistors_s"] = results["transistors"][1]
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = results["cosim"][1] + results["transistors"][1] + own.ru_utime + own.ru_stime
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

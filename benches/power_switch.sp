@@ -65,5 +65,8 @@ let vddsw_light = (supplylight - switchedlight) * 1000
 echo "vin_drop_mv = $&vin_light"
 echo "vin_drop_heavy_mv = $&vin_heavy"
 echo "vddsw_drop_mv = $&vddsw_light"
+
+* cpu of this run
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

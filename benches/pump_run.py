@@ -6,6 +6,7 @@ Each deck is run once. A transient that stops, or any other ngspice error, fails
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -52,22 +53,27 @@ def main(argv):
     deck.write_text(build(bench))
     log = folder / f"{bench}_run.log"
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, check=False)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
     if STOPPED.search(text):
         sys.exit(f"{bench}: the transient stopped early, see {log}")
-    if BROKEN.search(text) or result.returncode != 0:
+    if BROKEN.search(text) or process.returncode != 0:
         sys.exit(f"{bench}: ngspice failed, see {log}")
 
     waves = measure.read_waves(folder / f"{bench}.txt")
-    cpu = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", text)
-    if cpu:
-        print(f"cpu_s = {float(cpu[1]):.6g}")
-    for name, value in figures.BENCHES[bench](waves).items():
+    results = figures.BENCHES[bench](waves)
+    for name, value in results.items():
         if value != value or value in (float("inf"), float("-inf")):
             sys.exit(f"{bench}: {name} is not finite")
         print(f"{name} = {value:.6g}")
+
+    # ngspice's rusage gives wall time, so the CPU comes from the process itself
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_s = {cpu:.2f}")
 
 
 if __name__ == "__main__":

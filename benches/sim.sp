@@ -9,9 +9,8 @@ venable en_source 0 pwl(0 0 1u 0 1.0002u {vdd})
 renable en_source en 50
 vload load_enable 0 pwl(0 0 1u 0 1.0002u 1)
 
-* chgtol sits under the charge of the femtofarad comparator and cell nodes so that their edges limit the step
 * reltol 1e-3 moved mean VHV by 0.15 mV and ripple by 0.1 mV against 1e-4, at half the CPU time
-.options method=gear reltol=1e-3 chgtol=1e-16
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 tran 0.2n 11.5u 0 1n uic

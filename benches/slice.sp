@@ -82,5 +82,8 @@ let supply = -v(vdd_source) * i(vdd) - v(switched_source) * i(vswitched)
 meas tran supply_power_3v0 avg supply from=4u to=6u
 let efficiency_3v0_pct = 100 * 3.0 * current_3v0_ua * 1e-6 / supply_power_3v0
 echo "efficiency_3v0_pct = $&efficiency_3v0_pct"
+
+* cpu of this run
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -44,5 +44,8 @@ set wr_vecnames
 wrdata stage_waves.txt v(vin) v(mid) v(vhv) v(xstage.a) v(xstage.b) v(xstage.well) v(xstage.pwell)
 meas tran vhv_end_v avg v(vhv) from=3.8u to=4u
 meas tran mid_end_v avg v(mid) from=3.8u to=4u
+
+* cpu of this run
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -33,7 +33,7 @@ LOAD = 50e-6
 RELEASE = 0.3e-6
 SPAN = 0.6e-6
 FIRST_PAUSE = 1.5e-6
-PAUSE_STEP = 0.3e-6
+PAUSE_STEP = 0.1e-6
 # At code 15 the base slice alone can balance 50 uA a few mV under the set point, and BOOST then
 # joins only after 16 clock periods, so a cycle there lasts up to 2.1 us (slow corner). A read that
 # holds too few cycles by LIMIT fails.
@@ -69,7 +69,7 @@ def write_deck(folder):
         "venable en_source 0 {vdd}",
         "renable en_source en 50",
         "vload load_enable 0 1",
-        ".options method=gear reltol=1e-3 chgtol=1e-16",
+        ".options method=gear reltol=1e-3",
         ".end",
     ]
     deck = folder / "trim.sp"
@@ -220,7 +220,8 @@ def main():
         "vhv_mean_v": verify["vhv_mean_v"],
         "ripple_mv": verify["ripple_mv"],
         "efficiency_pct": verify["efficiency_pct"],
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+        "cpu_s": sum(usage.ru_utime + usage.ru_stime for usage in
+                     (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))),
     })
     for name, value in results.items():
         if not np.isfinite(value):
