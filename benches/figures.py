@@ -11,6 +11,8 @@ T_RESET_RELEASE = 0.3e-6
 # the start-up deck starts every node at 0 V, so forward bias counts once VDD and the always-on nodes have charged
 T_SUPPLIES_SETTLED = 50e-9
 C_LOAD = 200e-12
+# a disabled rail counts as empty under this level
+V_EMPTY = 0.1
 
 
 def doubler_pairs(slice_index, stage):
@@ -73,16 +75,52 @@ def sim(waves):
 
 def step(waves):
     t = waves["time"]
-    t_step, t_release, t_disable = 1e-6, 3e-6, 4.5e-6
+    t_step, t_release = 1e-6, 3e-6
     figures = {}
     # the first microsecond is the deck's own settling from its initial state, not the load step
-    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t_step, t_disable)
+    figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t_step, t[-1])
     vhv = waves["v(vhv)"]
     before = measure.window_mean(t, vhv, t_step - 0.5e-6, t_step)
     inside = (t >= t_step) & (t <= t_release)
     figures["droop_mv"] = 1e3 * (before - float(np.min(vhv[inside])))
-    pmos, _ = all_pairs()
-    figures["vfwd_disable_v"], _ = measure.forward_bias(waves, pmos, t_disable, t[-1])
+    return figures
+
+
+def enable_edges(waves, supply):
+    """Times at which EN falls, rises and falls again, in that order, through half the supply."""
+    t = measure.column(waves, "time")
+    en = measure.column(waves, "v(en)")
+    edges = measure.logic_edges(t, en, supply / 2)
+    if en[0] < supply / 2 or len(edges) != 3:
+        raise ValueError(f"EN must start high and fall, rise and fall once each, "
+                         f"but crosses half the supply {len(edges)} times")
+    return tuple(float(edge) for edge in edges)
+
+
+def disable(waves):
+    """Forward bias while disabled and at the re-enable with the rail charged, and the time to empty.
+
+    Both disabled spans count, the second until the end of the run, which must hold the rail
+    under 0.1 V by then.
+    """
+    t = measure.column(waves, "time")
+    vhv = measure.column(waves, "v(vhv)")
+    t_disable, t_enable, t_empty_start = enable_edges(waves, corner_supply())
+    after = t > t_empty_start
+    empty = after & (vhv < V_EMPTY)
+    if not np.any(empty):
+        raise ValueError(f"VHV is still {float(np.min(vhv[after])):.3g} V at the end of the run, "
+                         f"{1e6 * (t[-1] - t_empty_start):.3g} us after EN fell, and never under {V_EMPTY} V")
+    t_empty = measure.logic_edges(t[after], vhv[after], V_EMPTY)[0]
+
+    figures = {}
+    first = forward(waves, t_disable, t_enable)
+    second = forward(waves, t_empty_start, t[-1])
+    figures["vfwd_disable_v"] = max(first[0], second[0])
+    figures["vfwd_n_disable_v"] = max(first[1], second[1])
+    figures["vfwd_reenable_v"], figures["vfwd_n_reenable_v"] = forward(waves, t_enable, t_empty_start)
+    figures["vhv_reenable_v"] = float(np.interp(t_enable, t, vhv))
+    figures["t_empty_us"] = 1e6 * (t_empty - t_empty_start)
     return figures
 
 
@@ -132,4 +170,4 @@ def heavy(waves):
     return {"vhv_mean_v": measure.window_mean(t, vhv, first, last)}
 
 
-BENCHES = {"sim": sim, "step": step, "ready": ready, "noload": noload, "off": off, "heavy": heavy}
+BENCHES = {"sim": sim, "step": step, "disable": disable, "ready": ready, "noload": noload, "off": off, "heavy": heavy}

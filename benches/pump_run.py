@@ -64,7 +64,11 @@ def main(argv):
     cpu = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", text)
     if cpu:
         print(f"cpu_s = {float(cpu[1]):.6g}")
-    for name, value in figures.BENCHES[bench](waves).items():
+    try:
+        results = figures.BENCHES[bench](waves)
+    except ValueError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in results.items():
         if value != value or value in (float("inf"), float("-inf")):
             sys.exit(f"{bench}: {name} is not finite")
         print(f"{name} = {value:.6g}")

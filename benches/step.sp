@@ -1,12 +1,13 @@
-moundpump 0 to 100 uA load step, its release, then disable with the rail charged
+moundpump 0 to 100 uA load step and its release
 .param code=8 iload=100u offset=0.03
 .include "$ROOT/cells/control_cosim.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/regulating.sp"
 
-* enabled from the start, load step at 1 us, release at 3 us, disable at 4.5 us
-venable en_source 0 pwl(0 {vdd} 4.5u {vdd} 4.5002u 0)
+* enabled throughout, load step at 1 us, release at 3 us
+* the disable bench drops EN and runs until the rail is empty
+venable en_source 0 {vdd}
 renable en_source en 50
 vload load_enable 0 pwl(0 0 1u 0 1.0002u 1 3u 1 3.0002u 0)
 
@@ -15,7 +16,7 @@ vload load_enable 0 pwl(0 0 1u 0 1.0002u 1 3u 1 3.0002u 0)
 .options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set num_threads=1
-tran 0.2n 5.5u 0 1n
+tran 0.2n 4u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(vhv) v(vdd) i(vsupply) i(vload_sense) v(xpump.vin) v(xpump.mid) v(xpump.vddsw) v(xpump.xs0.xstage1.a) v(xpump.xs0.xstage1.b) v(xpump.xs0.xstage1.well) v(xpump.xs0.xstage1.pwell) v(xpump.xs0.xstage2.a) v(xpump.xs0.xstage2.b) v(xpump.xs0.xstage2.well) v(xpump.xs0.xstage2.pwell) v(xpump.xs1.xstage1.a) v(xpump.xs1.xstage1.b) v(xpump.xs1.xstage1.well) v(xpump.xs1.xstage1.pwell) v(xpump.xs1.xstage2.a) v(xpump.xs1.xstage2.b) v(xpump.xs1.xstage2.well) v(xpump.xs1.xstage2.pwell) v(xpump.xs2.xstage1.a) v(xpump.xs2.xstage1.b) v(xpump.xs2.xstage1.well) v(xpump.xs2.xstage1.pwell) v(xpump.xs2.xstage2.a) v(xpump.xs2.xstage2.b) v(xpump.xs2.xstage2.well) v(xpump.xs2.xstage2.pwell) v(xpump.xs3.xstage1.a) v(xpump.xs3.xstage1.b) v(xpump.xs3.xstage1.well) v(xpump.xs3.xstage1.pwell) v(xpump.xs3.xstage2.a) v(xpump.xs3.xstage2.b) v(xpump.xs3.xstage2.well) v(xpump.xs3.xstage2.pwell)

@@ -42,8 +42,8 @@ First review
      - EN falls with VHV at 3.0 V: the plates come to rest low and the selectors pull WELL to MID under the charged rail.
      - major
      - The plates rest where the clock stopped, and a resistor-limited HV NMOS discharges VHV in about 10 us.
-     - step (vfwd_disable_v); power_switch bench (vhv_discharge_us)
-     - Step bench at tt in the same earlier run: 0.004 V after EN falls. Power switch bench: 200 pF from 3.0 V under 0.1 V in 10.1, 14.0 and 6.7 us at tt, ss and ff.
+     - disable (vfwd_disable_v, vfwd_n_disable_v); power_switch bench (vhv_discharge_us)
+     - Disable bench on the extracted doubler (``doc/results/disable.md``): 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) at tt, ss and ff from EN falling until VHV is under 0.1 V, which takes 10.1, 14.0 and 6.7 us. Power switch bench: 200 pF from 3.0 V under 0.1 V in 10.1, 14.0 and 6.7 us.
    * - 5
      - EN low at 85 C with CLK running: the logic takes every clock edge, about 1 uA from VDD.
      - major
@@ -186,3 +186,23 @@ figures were read from that run's bench logs (the trim samples had not finished 
      - A direct mean over whole regulation cycles was run once beside the estimate.
      - ``doc/results/noload_direct.md`` (30 us run at tt, schematic, outside CI)
      - Direct mean 16.16 uA over four whole cycles against the estimate of 15.79 uA, 0.37 uA (2.3 %) apart. The rail had not settled by 30 us, and the last cycle read 16.61 uA. From the operating-point start of this landing, the estimate in CI reads 17.1 uA, 0.9 uA (6 %) over that direct mean, which was not rerun from the new start.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 18 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 21
+     - The step bench drops EN at 4.5 us and ends 1 us later with VHV still near 2.1 to 2.4 V, counts the PMOS pairs only, and no bench enables a pump whose rail is still charged.
+     - major
+     - A disable bench of its own drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again once the rail has regained its set point, and runs until VHV is under 0.1 V, failing if it never gets there. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
+     - disable at every corner (fwd_disable, fwd_n_disable, fwd_reenable, fwd_n_reenable)
+     - Extracted doubler, tt, ss and ff: 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) while disabled, and 0.140, 0.104 and 0.162 V (PMOS) and 0.197, 0.185 and 0.242 V (p-well) at re-enable from 2.34, 2.46 and 2.10 V. Every figure moves by under 7 mV between the default charge floor and ``chgtol=1e-16``.

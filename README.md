@@ -51,6 +51,10 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.091 V | 0.091 V | 0.111 V | extracted core | met |
 | p-well over its n+ terminals at start-up (fwd_n_startup) | 0.3 V | 0.179 V | 0.186 V | 0.218 V | extracted core | met |
 | p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.104 V | 0.075 V | 0.136 V | extracted core | met |
+| PMOS forward bias while disabled, until the rail is under 0.1 V (fwd_disable, `signoff sim ... disable`, doc/results/disable.md) | 0.3 V | 0.004 V | 0.077 V | 0.102 V | extracted core | met |
+| p-well over its n+ terminals while disabled, same runs (fwd_n_disable) | 0.3 V | 0.031 V | 0.098 V | 0.130 V | extracted core | met |
+| PMOS forward bias at re-enable with the rail at 2.1 to 2.5 V, same runs (fwd_reenable) | 0.3 V | 0.140 V | 0.104 V | 0.162 V | extracted core | met |
+| p-well over its n+ terminals at that re-enable, same runs (fwd_n_reenable) | 0.3 V | 0.197 V | 0.185 V | 0.242 V | extracted core | met |
 | Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.994 to 3.007 V | 2.982 to 2.995 V | 2.994 to 3.008 V | extracted core | met |
 | Efficiency at the trimmed code, same samples (efficiency) | 45 % | 63.9 to 67.7 % | 65.7 to 67.4 % | 49.9 to 54.6 % | extracted core | met |
 | Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 35 mV | 64 to 84 mV | 43 to 48 mV | extracted core | met |
@@ -72,7 +76,7 @@ The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,74
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing, a trim sample took 580 to 640 s of one thread at tt, 457 to 532 s at ff and 910 to 1233 s at ss, and the nominal start-up run at tt took 1104 s. Joining the extracted fingers into one device each cut the whole pump's compact-model instances from 899 to 739 (design note on extracted fingers), and the run took 54 minutes of wall time and 374 minutes of CPU on 8 cores, against the plan's 30 minutes and 71 minutes before the join. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine.
+One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing, a trim sample took 580 to 640 s of one thread at tt, 457 to 532 s at ff and 910 to 1233 s at ss, and the nominal start-up run at tt took 1104 s. Joining the extracted fingers into one device each cut the whole pump's compact-model instances from 899 to 739 (design note on extracted fingers), and the run took 54 minutes of wall time and 374 minutes of CPU on 8 cores, against the plan's 30 minutes and 71 minutes before the join. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine. The disable bench runs at ngspice's default charge floor, which moved none of its forward-bias figures by more than 7 mV against `chgtol=1e-16`, and ends once the rail is empty. It took 324, 414 and 286 s of one thread at tt, ss and ff, against 563, 696 and 480 s with the small floor (doc/results/disable.md). The step bench ends 1 us after the load release, at 4 us.
 
 ## Use
 
