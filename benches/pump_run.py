@@ -64,7 +64,10 @@ def main(argv):
         sys.exit(f"{bench}: ngspice failed, see {log}")
 
     waves = measure.read_waves(folder / f"{bench}.txt")
-    results = figures.BENCHES[bench](waves)
+    try:
+        results = figures.BENCHES[bench](waves)
+    except ValueError as error:
+        sys.exit(f"{bench}: {error}")
     for name, value in results.items():
         if value != value or value in (float("inf"), float("-inf")):
             sys.exit(f"{bench}: {name} is not finite")
