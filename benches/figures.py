@@ -11,6 +11,9 @@ T_RESET_RELEASE = 0.3e-6
 # the start-up deck starts every node at 0 V, so forward bias counts once VDD and the always-on nodes have charged
 T_SUPPLIES_SETTLED = 50e-9
 C_LOAD = 200e-12
+# a no-load burst window opens before ABOVE falls and closes once the last stroke has settled
+BURST_BEFORE = 0.1e-6
+BURST_AFTER = 0.3e-6
 
 
 def doubler_pairs(slice_index, stage):
@@ -100,12 +103,36 @@ def ready(waves):
 
 
 def noload(waves):
-    """The burst after reset release and the idle droop after it give the long-run mean current."""
-    t = waves["time"]
-    idle = (t[-1] - 3e-6, t[-1])
-    current = measure.regulated_supply_current(
-        t, -waves["i(vsupply)"], waves["v(vhv)"], C_LOAD, (T_RESET_RELEASE, idle[0]), idle)
-    return {"idd_ua": 1e6 * current}
+    """Mean supply current over the whole regulation cycles from the first burst, and its estimate.
+
+    The deck starts settled, with ABOVE high and the rail drooping towards its first burst. Cycles
+    run from one falling edge of ABOVE to a later one: ABOVE falls while the rail droops slowly,
+    so the rail stands within a millivolt at both ends, while it rises inside a stroke that lifts
+    the rail by 15 mV within nanoseconds. The estimate reads the first burst's charge ratio and the
+    idle droop after it, and refuses a ratio that two doublers in series cannot sustain.
+    """
+    t = measure.column(waves, "time")
+    supply = -measure.column(waves, "i(vsupply)")
+    vhv = measure.column(waves, "v(vhv)")
+    above = measure.column(waves, "v(xpump.above)")
+    logic = corner_supply()
+
+    first, last = measure.whole_cycles(t, logic - above, T_RESET_RELEASE, t[-1], logic)
+    rises = measure.rising_edges(t, above, logic)
+    rises = rises[rises > first]
+    falls = measure.rising_edges(t, logic - above, logic)
+    second = falls[falls > first][0]
+    if not len(rises) or rises[0] > second:
+        raise ValueError("ABOVE does not rise between the first two bursts")
+
+    burst = (first - BURST_BEFORE, rises[0] + BURST_AFTER)
+    idle = (rises[0] + BURST_AFTER, second - BURST_BEFORE)
+    ratio, _, _ = measure.burst_charge(t, supply, vhv, C_LOAD, burst, idle)
+    estimate = measure.regulated_supply_current(t, supply, vhv, C_LOAD, burst, idle)
+    direct = measure.window_mean(t, supply, first, last)
+    shift = np.interp(last, t, vhv) - np.interp(first, t, vhv)
+    return {"idd_ua": 1e6 * direct, "idd_direct_ua": 1e6 * direct, "idd_estimate_ua": 1e6 * estimate,
+            "burst_ratio": ratio, "whole_cycles_us": 1e6 * (last - first), "cycle_rail_shift_mv": 1e3 * shift}
 
 
 def off(waves):

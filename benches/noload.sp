@@ -1,11 +1,12 @@
 moundpump regulating with no load
-.param code=8 iload=0 offset=-0.03
+.param code=8 iload=0
 .include "$ROOT/build/control/control.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
-.include "$ROOT/benches/regulating.sp"
+.include "$ROOT/benches/noload_state.sp"
 
-* the rail starts 30 mV low, so a burst follows reset release and the droop after it shows what the rail draws
+* the pump starts settled without load, 0.7 us before a burst, so the logic leaves reset with ABOVE high
+* and sets the boost latch, and the run holds the whole regulation cycle of about 8.25 us that starts with that burst
 venable en_source 0 {vdd}
 renable en_source en 50
 vload load_enable 0 0
@@ -15,10 +16,10 @@ vload load_enable 0 0
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-tran 0.2n 4.3u 0 1n
+tran 0.2n 9.4u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata noload.txt v(vhv) i(vsupply)
+wrdata noload.txt v(vhv) i(vsupply) v(xpump.above)
 rusage time
 .endc
 .end

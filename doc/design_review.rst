@@ -183,6 +183,6 @@ figures were read from that run's bench logs (the trim samples had not finished 
    * - 19
      - The no-load current is an estimate from one burst and one droop.
      - minor
-     - A direct mean over whole regulation cycles was run once beside the estimate.
-     - ``doc/results/noload_direct.md`` (30 us run at tt, schematic, outside CI)
-     - Direct mean 16.16 uA over four whole cycles against the estimate of 15.79 uA, 0.37 uA (2.3 %) apart. The rail had not settled by 30 us, and the last cycle read 16.61 uA. From the operating-point start of this landing, the estimate in CI reads 17.1 uA, 0.9 uA (6 %) over that direct mean, which was not rerun from the new start.
+     - The noload bench starts from a settled no-load state, 0.7 us before a base-slice burst, written outside CI by ``benches/noload_state.py``. It judges the row by the direct mean over the whole cycle between two falling edges of ABOVE, prints the estimate from the first burst beside it, and the estimate refuses a burst charge ratio under 3.
+     - noload at tt; tests/test_measure.py and tests/test_figures.py (a burst at a charge ratio of 2.4 must fail); ``doc/results/noload_direct.md``
+     - noload at tt on the extracted core (run ``build/runs/noload_settled``, outside CI): direct mean 17.39 uA over one cycle of 8.25 us, estimate 17.40 uA, burst charge ratio 4.37, 1796 s of one thread. A check run with the logic in Icarus from the same state holds two cycles within 6 ns and 0.02 uA of each other.

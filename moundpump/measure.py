@@ -234,13 +234,14 @@ def crossing_levels(t, va, vb, t0, t1) -> list[float]:
     return levels
 
 
-def regulated_supply_current(t, i_supply, v_out, c_out, burst, idle) -> float:
-    """Long-run supply current of a pump that regulates by bursts, from one burst and one idle span.
+MIN_BURST_RATIO = 3.0
+
+
+def burst_charge(t, i_supply, v_out, c_out, burst, idle) -> tuple[float, float, float]:
+    """Ratio of input to output charge in a burst, with the quiescent and rail currents of the idle span after it.
 
     Idle, the supply gives the quiescent current and the rail droops by the current drawn from it.
-    In the burst the pump moves charge onto the rail at a ratio of input to output charge. Over a
-    whole regulation cycle the pump must replace what the rail loses while idle, so the mean is
-    i_quiescent + ratio * i_out.
+    Both are taken out of the burst's window, so the window may hold some idle time on either side.
     """
     (b0, b1), (i0, i1) = burst, idle
     if not b1 <= i0:
@@ -259,4 +260,19 @@ def regulated_supply_current(t, i_supply, v_out, c_out, burst, idle) -> float:
     q_out = c_out * (v_end - v_start) + i_out * (b1 - b0)
     if q_out <= 0 or q_in <= 0:
         raise ValueError("no burst: the pump moved no charge onto the rail")
-    return i_quiescent + (q_in / q_out) * i_out
+    return q_in / q_out, i_quiescent, i_out
+
+
+def regulated_supply_current(t, i_supply, v_out, c_out, burst, idle) -> float:
+    """Long-run supply current of a pump that regulates by bursts, from one burst and one idle span.
+
+    Over a whole regulation cycle the pump must replace what the rail loses while idle, so the mean
+    is i_quiescent + ratio * i_out. Two doublers in series draw at least three times the charge
+    they deliver, so a burst under that ratio is still fed from charge stored in the pump, and an
+    estimate from it would read low.
+    """
+    ratio, i_quiescent, i_out = burst_charge(t, i_supply, v_out, c_out, burst, idle)
+    if ratio < MIN_BURST_RATIO:
+        raise ValueError(f"burst ratio of input to output charge {ratio:.2f} is under {MIN_BURST_RATIO:g}, "
+                         "so the burst is fed from charge stored in the pump and cannot be sustained")
+    return i_quiescent + ratio * i_out

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from moundpump.measure import (
+    burst_charge,
     crossing_levels,
     efficiency_percent,
     forward_bias,
@@ -281,26 +282,49 @@ def test_crossing_levels_case_file():
     assert crossing_levels(waves["time"], waves["v(a)"], waves["v(b)"], 0, 4e-9) == pytest.approx([0.6])
 
 
-def _burst_then_idle(ratio, i_quiescent, i_out, c_out=200e-12):
-    """A 1 us burst that lifts the rail by 50 mV, then 4 us of droop at i_out."""
-    t = np.linspace(0, 5e-6, 5001)
-    burst = t <= 1e-6
+def _burst_then_idle(ratio, i_quiescent, i_out, c_out=200e-12, lead=0.0):
+    """A 1 us burst that lifts the rail by 50 mV after `lead` of droop, then 4 us of droop at i_out."""
+    t = np.linspace(0, lead + 5e-6, int(round((lead + 5e-6) / 1e-9)) + 1)
+    burst = (t >= lead) & (t <= lead + 1e-6)
     q_out = c_out * 0.05 + i_out * 1e-6
     i_supply = np.where(burst, i_quiescent + ratio * q_out / 1e-6, i_quiescent)
-    v = np.where(burst, 3.0 + 0.05 * t / 1e-6, 3.05 - i_out * (t - 1e-6) / c_out)
+    v = np.where(t < lead, 3.0 + i_out * (lead - t) / c_out,
+                 np.where(burst, 3.0 + 0.05 * (t - lead) / 1e-6, 3.05 - i_out * (t - lead - 1e-6) / c_out))
     return t, i_supply, v
 
 
 def test_regulated_supply_current_known_answer():
-    t, i_supply, v = _burst_then_idle(ratio=3.0, i_quiescent=10e-6, i_out=1e-6)
+    t, i_supply, v = _burst_then_idle(ratio=3.5, i_quiescent=10e-6, i_out=1e-6)
     current = regulated_supply_current(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
-    assert current == pytest.approx(13e-6, rel=1e-3)
+    assert current == pytest.approx(13.5e-6, rel=1e-3)
 
 
 def test_regulated_supply_current_scales_with_ratio():
     t, i_supply, v = _burst_then_idle(ratio=6.0, i_quiescent=10e-6, i_out=1e-6)
     current = regulated_supply_current(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
     assert current == pytest.approx(16e-6, rel=1e-3)
+
+
+def test_burst_charge_known_answer():
+    t, i_supply, v = _burst_then_idle(ratio=2.4, i_quiescent=10e-6, i_out=1e-6)
+    ratio, i_quiescent, i_out = burst_charge(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
+    assert ratio == pytest.approx(2.4, rel=1e-3)
+    assert i_quiescent == pytest.approx(10e-6, rel=1e-3)
+    assert i_out == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_regulated_supply_current_refuses_a_burst_under_three():
+    # a burst at 2.4 is still fed from charge stored in the pump, as the no-load start once was
+    t, i_supply, v = _burst_then_idle(ratio=2.4, i_quiescent=10e-6, i_out=1e-6)
+    with pytest.raises(ValueError, match="ratio of input to output charge 2.40 is under 3"):
+        regulated_supply_current(t, i_supply, v, 200e-12, (0, 1e-6), (1e-6, 5e-6))
+
+
+def test_regulated_supply_current_burst_window_with_idle_time():
+    # the window holds 0.5 us of droop before the burst and 0.3 us after it, which both currents take out
+    t, i_supply, v = _burst_then_idle(ratio=3.5, i_quiescent=10e-6, i_out=1e-6, lead=0.5e-6)
+    current = regulated_supply_current(t, i_supply, v, 200e-12, (0, 1.8e-6), (1.8e-6, 5.5e-6))
+    assert current == pytest.approx(13.5e-6, rel=1e-3)
 
 
 def test_regulated_supply_current_refuses_a_rising_idle_rail():
