@@ -1,6 +1,6 @@
 import os
 import sys
-import time
+from time import process_time
 
 import numpy as np
 
@@ -35,7 +35,7 @@ def main():
     for plate in ("a", "b"):
         charges += shoot_through(time, waves[f"supply_{plate}"], waves[f"load_{plate}"], strokes)
     print(f"shoot_through_pc = {max(charges) * 1e12:.4f}")
-    print(f"cpu_post_s = {time.process_time():.2f}")
+    print(f"cpu_post_s = {process_time():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import os
 import sys
-import time
+from time import process_time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from moundpump.measure import column, forward_bias, read_waves
@@ -19,7 +19,7 @@ def main():
     vfwd_n, _ = forward_bias(waves, NMOS, start, end)
     print(f"vfwd_max_v = {vfwd:.4f}")
     print(f"vfwd_n_max_v = {vfwd_n:.4f}")
-    print(f"cpu_post_s = {time.process_time():.2f}")
+    print(f"cpu_post_s = {process_time():.2f}")
 
 
 if __name__ == "__main__":
