@@ -183,12 +183,17 @@ figures were read from that run's bench logs (the trim samples had not finished 
    * - 19
      - The no-load current is an estimate from one burst and one droop.
      - minor
-     - The noload bench starts from a settled no-load state, 0.7 us before a base-slice burst, written outside CI by ``benches/noload_state.py``. It judges the row by the direct mean over the whole cycle between two falling edges of ABOVE, prints the estimate from the first burst beside it, and the estimate refuses a burst charge ratio under 3.
-     - noload at tt; tests/test_measure.py and tests/test_figures.py (a burst at a charge ratio of 2.4 must fail); ``doc/results/noload_direct.md``
-     - noload at tt on the extracted core (run ``build/runs/noload_settled``, outside CI): direct mean 17.39 uA over one cycle of 8.25 us, estimate 17.40 uA, burst charge ratio 4.37, 1796 s of one thread. A check run with the logic in Icarus from the same state holds two cycles within 6 ns and 0.02 uA of each other.
+     - A direct mean over whole regulation cycles was run once beside the estimate.
+     - ``doc/results/noload_direct.md`` (30 us run at tt, schematic, outside CI)
+     - Direct mean 16.16 uA over four whole cycles against the estimate of 15.79 uA, 0.37 uA (2.3 %) apart. The rail had not settled by 30 us, and the last cycle read 16.61 uA. From the operating-point start of this landing, the estimate in CI reads 17.1 uA, 0.9 uA (6 %) over that direct mean, which was not rerun from the new start.
 
 Review of the drawn core
 ------------------------
+
+The landings up to the drawn and extracted doubler were reviewed by reading their netlists, layout
+script, benches, configuration and CI script and by one run of ``.ci/run`` on a clean clone. Unless a
+row names another run, its result comes from the run of ``.ci/run`` on a clean clone of the landing
+that fixed it, on the extracted doubler.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +205,39 @@ Review of the drawn core
      - Fix
      - Covered by
      - Result
+   * - 20
+     - ss: the start-up bench runs under ``uic`` from 0 V, and the stage bench's disabled operating point leaves the stage-1 p-well 0.309 V over VIN before anything moves (0.318 V at the VIN switch's edge), with no row on it.
+     - major
+     - The stage bench's p-well figure has a project row of 0.3 V (stage_forward_bias_n). The solved disabled point is the balanced point of the cross-coupled pairs, where the p-well rests on gmin, and the stage leaves it within about 0.1 s of simulated time. Three attempts did not mend it: the bench as landed, a p-well tie to IN gated by ENB (its operating point at ss failed in the whole pump), and A and B held to a tipped level during the operating point (design note on start-up from the disabled operating point).
+     - stage at every corner (stage_forward_bias_n); ``doc/results/disabled_state.md``
+     - Stage bench: 0.241, 0.318 and 0.214 V at tt, ss and ff, so the row stands in the pending list at ss. From the relaxed state at ss the stage read 0.183 V (outside CI). The start-up bench from the disabled operating point read fwd_startup 0.336 V and fwd_n_startup 0.307 V at ss (outside CI), so the bench in CI keeps its start from 0 V and the start from the disabled state is listed as open.
    * - 21
      - The step bench drops EN at 4.5 us and ends 1 us later with VHV still near 2.1 to 2.4 V, counts the PMOS pairs only, and no bench enables a pump whose rail is still charged.
      - major
      - A disable bench of its own drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again once the rail has regained its set point, and runs until VHV is under 0.1 V, failing if it never gets there. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
      - disable at every corner (fwd_disable, fwd_n_disable, fwd_reenable, fwd_n_reenable)
      - Extracted doubler, tt, ss and ff: 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) while disabled, and 0.140, 0.104 and 0.162 V (PMOS) and 0.197, 0.185 and 0.242 V (p-well) at re-enable from 2.34, 2.46 and 2.10 V. Every figure moves by under 7 mV between the default charge floor and ``chgtol=1e-16``.
+   * - 22
+     - tt: the no-load estimate reads a first burst that runs all four slices after reset, from a state that still holds stored charge.
+     - minor
+     - The noload bench starts from a settled no-load state 0.7 us before a base-slice burst, written outside CI by ``benches/noload_state.py``. It judges the row by the direct mean between two falling edges of ABOVE and prints the estimate beside it, and the estimate refuses a burst whose input-to-output charge ratio is under 3.
+     - noload at tt; tests/test_measure.py and tests/test_figures.py (a burst at a ratio of 2.4 must fail); ``doc/results/noload_direct.md``
+     - CIFIG_NOLOAD
+   * - 23
+     - A fresh clone stops in ``make sim CORNER=tt`` on a Python package that only ``.ci/run`` installed.
+     - major
+     - make installs the package with its extras once, through a stamp file on which every target that runs Python depends, and ``.ci/run`` keeps its tool checks and calls ``make test``.
+     - a fresh clone running ``make sim CORNER=tt`` with an empty HOME; the clean-clone run of ``.ci/run``
+     - CIFIG_SIM
+   * - 24
+     - ``make test`` took 374 to 434 CPU-minutes, which a 2-core machine cannot give inside CI's 120 minutes.
+     - critical
+     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The default charge floor was stopping the cosimulated decks at the edges of CKG, which rose in 2.51 ns at ss, the kit cells' largest characterised slew. The CKG inverter is four times wider (0.89 ns), and sim, step, heavy, trim and the new disable bench run at the default floor (design note on the slow CKG edge). The decks with the logic at transistor level keep ``chgtol=1e-16``, since ready and logic_views still stopped without it. logic_views runs at tt alone, trim reads pause every 0.1 us instead of 0.3 us, and the step bench ends at 4 us. Taking a sample's reads in one session was tried and dropped, because a code change leaves FB off its share for microseconds (design note on trim reads in one session).
+     - the CPU summary that ``make test`` prints; every whole-pump bench at its corners
+     - CIFIG_CPU
+   * - 25
+     - The ``make sim`` plot calls the extracted core a schematic.
+     - minor
+     - The title names the extracted doubler and ``make sim``.
+     - reading the plot of ``make sim CORNER=tt``
+     - The plot of the fresh-clone run is titled "whole pump on the extracted doubler, corner tt".

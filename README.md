@@ -84,7 +84,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 
 ```
 make sim CORNER=tt     # whole pump: enable, start-up into 200 pF with 50 uA, regulation
-make test              # pytest, then signoff run on each configuration in signoff/
+make test              # pytest, signoff run on each configuration in signoff/, and the CPU of every bench
 ```
 
 | Target | What it does |
@@ -100,11 +100,11 @@ make test              # pytest, then signoff run on each configuration in signo
 | `make layout` | `make gds`, the kit's KLayout LVS of the doubler (`layout/lvs.py --tie-ring`), a picture of the cell in `build/layout/`, and `signoff run signoff/doubler.toml` |
 | `make model`, `make datasheet` | not built yet, listed in `signoff/pending` |
 
-The tools are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang, Magic, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, and `signoff`. `.ci/run` installs the Python packages and fails clearly where a tool is missing.
+The tools are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang, Magic, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, and `signoff`. make installs the Python packages that its targets import, once, through `build/installed.stamp`, and `.ci/run` fails clearly where a tool is missing before it calls `make test`.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it installed. `make test` runs `signoff run` on every configuration in `signoff/`: `signoff/doubler.toml` judges the drawn doubler (DRC, LVS, extraction and its stage bench), and `signoff/moundpump.toml` the whole macro. Only the last line of a run, SIGNOFF PASS, is signed off.
+`signoff` is the project's sign-off tool, and the project needs it installed. `make test` runs `signoff run` on every configuration in `signoff/`: `signoff/doubler.toml` judges the drawn doubler (DRC, LVS, extraction and its stage bench), and `signoff/moundpump.toml` the whole macro. Only the last line of a run, SIGNOFF PASS, is signed off. After the runs `make test` prints the CPU of every bench, summed over its corners and samples, from the `cpu_s` figure that each run prints (ngspice through `benches/ngspice_cpu.py` in a plain deck, Python and every ngspice under it in a command bench), and fails where a run has none. `.ci/run` then prints the CPU of the whole of `make test`.
 
 signoff's LVS refuses the doubler's schematic, because it does not know the kit's isolbox, so `make test` runs the kit's KLayout LVS in its place (`layout/lvs.py --tie-ring`), and the refusal stands as a 'tool:' row in `signoff/pending`. The kit's deck as shipped leaves the isolbox's I terminal on a net of its own, and the script compares on a copy of the deck in which the isolbox's n+ ring is joined to that terminal (design note on the LVS of the isolbox). Two planted faults, each a patch that signoff applies to a copy, show that the checks catch a designer's slip: `tests/faults/driver_fast_turn_on.patch` must fail driver_crossing_high, and `tests/faults/well_tie_on_out.patch` must fail the stand-in LVS.
 
