@@ -52,17 +52,15 @@ def divider_lines():
         share = 1 - (1 - bottom) * i / TOP_SEGMENTS
         lines.append(f".ic v(xpump.xdivider.top{i})={{vstart*{share:.6f}}}")
     lines.append(".ic v(xpump.xdivider.xctop.1)={vstart} v(xpump.xdivider.xcbottom.1)={vstart*0.6/2.98}")
-    lines.append(".ic v(xpump.xdivider.xcfbtop.1)={vstart} v(xpump.xdivider.xcfbbottom.1)={vfb}"
-                 " v(xpump.xdivider.xcfbbtop.1)={vstart} v(xpump.xdivider.xcfbbbottom.1)={vfbb}")
+    lines.append(".ic v(xpump.xdivider.xcfbtop.1)={vstart} v(xpump.xdivider.xcfbbottom.1)=0.6"
+                 " v(xpump.xdivider.xcfbbtop.1)={vstart} v(xpump.xdivider.xcfbbbottom.1)=0.6")
 
-    # Each tree and the comparator input it drives sit at its tap's share of the rail. FBB taps two codes
-    # lower, so it stands 8 mV over the reference and the LOW comparator starts off its trip point.
-    for name, level in (("fb", "{vfb}"), ("fbb", "{vfbb}")):
-        tree = [f"xpump.xdivider.{name}_{stage}{i}" for stage, count in (("a", 8), ("b", 4), ("c", 2))
-                for i in range(count)]
-        nodes = [f"xpump.{name}"] + tree
-        for start in range(0, len(nodes), 6):
-            lines.append(".ic " + " ".join(f"v({node})={level}" for node in nodes[start:start + 6]))
+    # both trees and the comparator inputs they drive sit at 0.6 V once regulating
+    tree = [f"{name}_{level}{i}" for name in ("fb", "fbb") for level, count in (("a", 8), ("b", 4), ("c", 2))
+            for i in range(count)]
+    nodes = ["xpump.fb", "xpump.fbb"] + [f"xpump.xdivider.{node}" for node in tree]
+    for start in range(0, len(nodes), 6):
+        lines.append(".ic " + " ".join(f"v({node})=0.6" for node in nodes[start:start + 6]))
     return lines
 
 
@@ -74,7 +72,6 @@ def main():
         "* the rail starts at the set point plus the offset that each deck sets, and MID halfway to it",
         ".param vstart={3.0+0.02*(code-8)+offset}",
         ".param vmid={(vdd+vstart)/2}",
-        ".param vfb={0.6*vstart/(3.0+0.02*(code-8))} vfbb={0.6*vstart/(3.0+0.02*(code-10))}",
         ".ic v(vhv)={vstart} v(xpump.mid)={vmid} v(xpump.vin)={vdd} v(xpump.vddsw)={vdd} v(xpump.enb)=0",
         ".ic v(xpump.base_ph1)=0 v(xpump.base_ph2)={vdd} v(xpump.boost_ph1)=0 v(xpump.boost_ph2)={vdd}",
         "* the reset delay starts empty, so the control logic is reset before it runs",

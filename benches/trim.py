@@ -69,7 +69,9 @@ def write_deck(folder):
         "venable en_source 0 {vdd}",
         "renable en_source en 50",
         "vload load_enable 0 1",
-        ".options method=gear reltol=1e-3",
+        # The reads keep the small charge floor, since at the default the LOW comparator of one tt sample
+        # regenerated inside a 1 ns step 44 ns after the start and the read stopped.
+        ".options method=gear reltol=1e-3 chgtol=1e-16",
         ".end",
     ]
     deck = folder / "trim.sp"
