@@ -2,7 +2,7 @@
 
 Plain decks print the CPU of their ngspice (benches/ngspice_cpu.py) and their post script adds its
 own as cpu_post_s. Command benches print the CPU of their Python and of every ngspice under it.
-A run whose logs hold no readable cpu_s fails the summary.
+A run whose logs hold no readable cpu_s fails the summary, after the table of the runs that have one.
 """
 
 import pathlib
@@ -52,8 +52,8 @@ def bench_runs(root):
 
 
 def summary(roots):
-    """Rows of (configuration, bench, runs, CPU seconds) and their sum."""
-    rows = []
+    """Rows of (configuration, bench, runs, CPU seconds), their sum, and the runs whose CPU is unreadable."""
+    rows, unread = [], []
     for root in roots:
         if not root.is_dir():
             raise ValueError(f"{root}: no signoff output")
@@ -61,20 +61,29 @@ def summary(roots):
         if not runs:
             raise ValueError(f"{root}: no bench runs")
         for bench, folders in runs.items():
-            rows.append((root.name, bench, len(folders), sum(run_seconds(run) for run in folders)))
-    return rows, sum(row[3] for row in rows)
+            seconds = 0.0
+            for run in folders:
+                try:
+                    seconds += run_seconds(run)
+                except ValueError as error:
+                    unread.append(str(error))
+            rows.append((root.name, bench, len(folders), seconds))
+    return rows, sum(row[3] for row in rows), unread
 
 
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: cpu_summary.py SIGNOFF_OUTPUT [SIGNOFF_OUTPUT ...]")
     try:
-        rows, total = summary([pathlib.Path(arg) for arg in argv[1:]])
+        rows, total, unread = summary([pathlib.Path(arg) for arg in argv[1:]])
     except (OSError, ValueError) as error:
         sys.exit(f"cpu_summary.py: {error}")
     print(f"{'configuration':<14} {'bench':<40} {'runs':>5} {'CPU-minutes':>12}")
     for configuration, bench, count, seconds in rows:
         print(f"{configuration:<14} {bench:<40} {count:>5} {seconds / 60:>12.2f}")
+    if unread:
+        print(f"bench CPU of the readable runs: {total / 60:.1f} CPU-minutes")
+        sys.exit("cpu_summary.py: " + "; ".join(unread))
     print(f"bench CPU in all: {total / 60:.1f} CPU-minutes")
 
 
