@@ -222,19 +222,19 @@ that fixed it, on the extracted doubler.
      - minor
      - The noload bench starts from a settled no-load state 0.7 us before a base-slice burst, written outside CI by ``benches/noload_state.py``. It judges the row by the direct mean between two falling edges of ABOVE and prints the estimate beside it, and the estimate refuses a burst whose input-to-output charge ratio is under 3.
      - noload at tt; tests/test_measure.py and tests/test_figures.py (a burst at a ratio of 2.4 must fail); ``doc/results/noload_direct.md``
-     - CIFIG_NOLOAD
+     - noload at tt: direct mean 17.28 uA over one cycle of 8.25 us, estimate 17.29 uA, burst charge ratio 4.37. A check run with the logic in Icarus from the same state held two cycles within 6 ns and 0.02 uA of each other (``doc/results/noload_direct.md``).
    * - 23
      - A fresh clone stops in ``make sim CORNER=tt`` on a Python package that only ``.ci/run`` installed.
      - major
      - make installs the package with its extras once, through a stamp file on which every target that runs Python depends, and ``.ci/run`` keeps its tool checks and calls ``make test``.
      - a fresh clone running ``make sim CORNER=tt`` with an empty HOME; the clean-clone run of ``.ci/run``
-     - CIFIG_SIM
+     - ``make sim CORNER=tt`` on a fresh clone with an empty HOME installed the package through the stamp and ran the start-up bench: mean VHV 2.9916 V, settling 3.71 us, 744 s of one thread.
    * - 24
      - ``make test`` took 374 to 434 CPU-minutes, which a 2-core machine cannot give inside CI's 120 minutes.
      - critical
-     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The default charge floor was stopping the cosimulated decks at the edges of CKG, which rose in 2.51 ns at ss, the kit cells' largest characterised slew. The CKG inverter is four times wider (0.89 ns), and sim, step, heavy, trim and the new disable bench run at the default floor (design note on the slow CKG edge). The decks with the logic at transistor level keep ``chgtol=1e-16``, since ready and logic_views still stopped without it. logic_views runs at tt alone, trim reads pause every 0.1 us instead of 0.3 us, and the step bench ends at 4 us. Taking a sample's reads in one session was tried and dropped, because a code change leaves FB off its share for microseconds (design note on trim reads in one session).
+     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The default charge floor was stopping the cosimulated decks at the edges of CKG, which rose in 2.51 ns at ss, the kit cells' largest characterised slew. The CKG inverter is four times wider (0.89 ns), and sim, step, heavy and the new disable bench run at the default floor (design note on the slow CKG edge). The trim reads keep ``chgtol=1e-16``, since one read still stopped at the default floor where a comparator regenerated inside a 1 ns step, and a start with FB and FBB at their shares did not cure it. The decks with the logic at transistor level keep ``chgtol=1e-16``, since ready and logic_views still stopped without it. logic_views runs at tt alone, trim reads look every 0.1 us instead of 0.3 us, and the step bench ends at 4 us. Taking a sample's reads in one session was tried and dropped, because a code change leaves FB off its share for microseconds (design note on trim reads in one session).
      - the CPU summary that ``make test`` prints; every whole-pump bench at its corners
-     - CIFIG_CPU
+     - Not met. The clean-clone run printed the CPU of every bench, 415 CPU-minutes with the trim bench as landed on a machine running up to 16 simulations on 8 cores, against 374 to 434 before, since the trim reads keep ``chgtol=1e-16`` and the noload and disable benches are longer (``doc/results/before_after.md``, section CPU). The whole exceeds 180 CPU-minutes and stands in the pending list.
    * - 25
      - The ``make sim`` plot calls the extracted core a schematic.
      - minor

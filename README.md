@@ -41,42 +41,64 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing's circuit and benches (bench logs of `signoff run`), on the extracted doubler with its fingers joined and written in a fixed order, in which every whole-pump run completed in one attempt. Before the comparator outputs were held in the regulating start, the ff verify of trim sample 5 failed its operating point on that netlist (design note on the regulating start with both comparators on their trip points).
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, disable, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing's circuit and benches (bench logs of `signoff run`), in which every whole-pump run but one trim read completed in one attempt. The trim rows come from `signoff sim signoff/moundpump.toml trim --corner tt,ss,ff --samples 5` on a clean clone with the trim reads at `chgtol=1e-16` as landed, because the clean-clone run had them at the default charge floor, where the untrimmed read of tt sample 3 stopped (design note on the slow CKG edge). `doc/results/before_after.md` compares every figure with the previous landing.
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
 | Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.992 V | 2.972 V | 2.995 V | extracted core | met |
-| Settling from enable (t_settle) | 20 us | 3.70 us | 4.50 us | 3.19 us | extracted core | met |
-| PMOS forward bias at start-up (fwd_startup) | 0.3 V | 0.150 V | 0.146 V | 0.172 V | extracted core | met |
-| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.091 V | 0.091 V | 0.111 V | extracted core | met |
-| p-well over its n+ terminals at start-up (fwd_n_startup) | 0.3 V | 0.179 V | 0.186 V | 0.218 V | extracted core | met |
-| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.104 V | 0.075 V | 0.136 V | extracted core | met |
-| PMOS forward bias while disabled, until the rail is under 0.1 V (fwd_disable, `signoff sim ... disable`, doc/results/disable.md) | 0.3 V | 0.004 V | 0.077 V | 0.102 V | extracted core | met |
-| p-well over its n+ terminals while disabled, same runs (fwd_n_disable) | 0.3 V | 0.031 V | 0.098 V | 0.130 V | extracted core | met |
-| PMOS forward bias at re-enable with the rail at 2.1 to 2.5 V, same runs (fwd_reenable) | 0.3 V | 0.140 V | 0.104 V | 0.162 V | extracted core | met |
-| p-well over its n+ terminals at that re-enable, same runs (fwd_n_reenable) | 0.3 V | 0.197 V | 0.185 V | 0.242 V | extracted core | met |
+| Settling from enable (t_settle) | 20 us | 3.71 us | 4.50 us | 3.19 us | extracted core | met |
+| PMOS forward bias at start-up from 0 V (fwd_startup) | 0.3 V | 0.146 V | 0.146 V | 0.169 V | extracted core | met |
+| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.089 V | 0.100 V | 0.109 V | extracted core | met |
+| p-well over its n+ terminals at start-up from 0 V (fwd_n_startup) | 0.3 V | 0.177 V | 0.181 V | 0.211 V | extracted core | met |
+| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.103 V | 0.074 V | 0.133 V | extracted core | met |
+| PMOS forward bias while disabled, until the rail is under 0.1 V (fwd_disable) | 0.3 V | 0.004 V | 0.077 V | 0.102 V | extracted core | met |
+| p-well over its n+ terminals while disabled (fwd_n_disable) | 0.3 V | 0.031 V | 0.098 V | 0.130 V | extracted core | met |
+| PMOS forward bias at re-enable with the rail at 2.34, 2.46 and 2.10 V (fwd_reenable) | 0.3 V | 0.140 V | 0.105 V | 0.161 V | extracted core | met |
+| p-well over its n+ terminals at that re-enable (fwd_n_reenable) | 0.3 V | 0.197 V | 0.184 V | 0.244 V | extracted core | met |
 | Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.994 to 3.007 V | 2.982 to 2.995 V | 2.994 to 3.008 V | extracted core | met |
-| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 63.9 to 67.7 % | 65.7 to 67.4 % | 49.9 to 54.6 % | extracted core | met |
-| Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 35 mV | 64 to 84 mV | 43 to 48 mV | extracted core | met |
-| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.998 V, code 8, ripple 23 mV | | | extracted core | met |
+| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 63.6 to 67.4 % | 65.6 to 67.3 % | 49.8 to 54.4 % | extracted core | met |
+| Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 35 mV | 65 to 84 mV | 42 to 48 mV | extracted core | met |
+| Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.999 V, code 8, ripple 25 mV | | | extracted core | met |
 | Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.23 % | | | extracted core | met |
-| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.976 V | 2.976 V | 2.978 V | extracted core | met |
-| No-load supply current (idd_noload), direct mean over a whole cycle from a settled start (`signoff sim ... noload --corner tt`, run `build/runs/noload_settled`) | 20 uA | 17.39 uA | | | extracted core | met |
-| Disabled supply current at 85 C (idd_off) | 200 nA | 34.9 nA | 8.3 nA | 164 nA | extracted core | met |
+| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.976 V | 2.976 V | 2.977 V | extracted core | met |
+| No-load supply current, direct mean over one settled cycle (idd_noload) | 20 uA | 17.28 uA | | | extracted core | met |
+| Disabled supply current at 85 C (idd_off) | 200 nA | 36.5 nA | 9.1 nA | 166.5 nA | extracted core | met |
 | READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.40 mV, 0.40 mV | | | extracted core | met |
-| Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.065 ns | 0.094 ns | 0.045 ns | extracted core | met |
-| Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.06 mV | 0.05 mV | 0.09 mV | extracted core | met |
+| Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.146 ns, 0.146 ns | | | extracted core | met |
+| Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.009 mV | | | extracted core | met |
 | Divider tap delay (divider_delay) | 20 ns | 4.07 ns | 4.16 ns | 3.95 ns | schematic | met |
 | Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
-| One drawn stage from rest (stage_forward_bias, `signoff run signoff/doubler.toml` on this landing's joined fingers) | 0.3 V | 0.149 V | 0.186 V | 0.166 V | extracted core | met |
+| One drawn stage from rest (stage_forward_bias) | 0.3 V | 0.149 V | 0.186 V | 0.165 V | extracted core | met |
+| Its p-well from the disabled operating point (stage_forward_bias_n) | 0.3 V | 0.241 V | 0.318 V | 0.213 V | extracted core | misses at ss, pending |
 
-The block rows of the driver, comparator and power switch ran on the schematic in the same CI run and were all met. Every trimmed sample chose code 8 or 9. The benches that start in regulation now solve an operating point first (design note on the regulating start), which ended the two stops of ss trim reads in an earlier CI run and moved the figures of the benches that start there: against that run, heavy reads 12 to 13 mV lower at tt and ss and 1 mV higher at ff, noload 1.2 uA higher, and the load step's forward biases up to 0.08 V lower. The old start under `uic` left FB up to 50 mV off the rail's share for most of a microsecond, which is the likely reason for the heavy and noload shifts, but no run separated that cause. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The stage bench also prints the p-well's forward bias, 0.318 V at ss, which no row of the drawn cell holds. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The noload bench starts from a no-load state that has settled (`benches/noload_state.sp`, generated by `benches/noload_state.py` outside CI) and judges the row by the direct mean over the whole regulation cycle after its first burst, with the estimate from that burst beside it (`doc/results/noload_direct.md`). The block benches at the crossings of the ranges are in `doc/results/`. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The start-up bench starts from 0 V under `uic`. From the disabled operating point that ngspice solves, which is the balanced point of each stage's cross-coupled pairs, it read fwd_startup 0.336 V and fwd_n_startup 0.307 V at ss in runs outside CI, and the drawn stage misses its p-well row from the same point (design note on start-up from the disabled operating point, `doc/results/disabled_state.md`). Both stand in `signoff/pending`. The disable bench drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, and then runs until VHV is under 0.1 V, which took 10.1, 14.0 and 6.7 us at tt, ss and ff (`doc/results/disable.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.29 uA (`doc/results/noload_direct.md`). The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The block benches at the crossings of the ranges and the sweeps are in `doc/results/`, run before the CKG driver was widened. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
 ## Simulation cost
 
-One whole-pump microsecond at tt costs about 453 s of one thread with the logic at transistor level (`chgtol=1e-16`, reltol 1e-4, 100 uA regulation deck) and about 87 s with the logic in Icarus (xtrtol 7, reltol 1e-3, `chgtol=1e-16`, 50 uA trim read). Without `chgtol=1e-16` the cosimulated read costs 38 s a microsecond, but one read at ss stopped, so the setting stays (design note on the cosimulated decks' charge floor). The benches that start in regulation (trim, step, heavy, noload) solve an operating point with the pump's charge nodes held instead of starting under `uic`, which costs 10 to 40 s of one thread, and up to 400 s where ngspice falls back to its transient operating point (design note on the regulating start). The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, reuses a read whose code, supply and temperature it has already run, and reads the untrimmed mean only at the read's own supply and temperature, where the vhv_sigma row judges it. In the run of `.ci/run` on a clean clone of this landing, a trim sample took 580 to 640 s of one thread at tt, 457 to 532 s at ff and 910 to 1233 s at ss, and the nominal start-up run at tt took 1104 s. Joining the extracted fingers into one device each cut the whole pump's compact-model instances from 899 to 739 (design note on extracted fingers), and the run took 54 minutes of wall time and 374 minutes of CPU on 8 cores, against the plan's 30 minutes and 71 minutes before the join. The 11.5 us start-up run at ss takes about 1700 s of one thread and is given an hour on a loaded machine. The disable bench runs at ngspice's default charge floor, which moved none of its forward-bias figures by more than 7 mV against `chgtol=1e-16`, and ends once the rail is empty. It took 324, 414 and 286 s of one thread at tt, ss and ff, against 563, 696 and 480 s with the small floor (doc/results/disable.md). The step bench ends 1 us after the load release, at 4 us. The noload run holds one settled no-load cycle of 8.25 us and took 1796 s of one thread at tt, against 717 s for the 4.3 us run from the regulating start, so it too is given an hour.
+Each bench prints its own CPU (`cpu_s`), and `make test` sums it. In the run of `.ci/run` on a clean clone of this landing's circuit and benches, with up to 16 simulations on 8 cores, the benches took the CPU below. The trim line of that run had the reads at the default floor and misses one tt sample, so the line for the trim bench as landed comes from the separate trim run named under Results, made on the same loaded machine, in which ss sample 1 ran again in a second job because its first run was ended before its verify read, by no simulator error.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| stage | 3 | 2.8 |
+| comparator | 3 | 2.0 |
+| disable | 3 | 17.4 |
+| divider | 3 | 14.6 |
+| driver | 3 | 2.6 |
+| heavy | 3 | 12.5 |
+| logic_views | 1 | 24.7 |
+| noload | 1 | 27.7 |
+| off | 3 | 8.0 |
+| power_switch | 3 | 2.7 |
+| ready | 2 | 14.0 |
+| sim | 3 | 35.3 |
+| step | 3 | 11.1 |
+| driver_fast_turn_on fault (driver) | 4 | 2.4 |
+| trim, reads at chgtol=1e-16 (separate trim run) | 16 | 237.4 |
+| sum | | 415 |
+
+The sim, step, heavy and disable decks run at ngspice's default charge floor. The CKG inverter of the power switch was widened so that CKG rises in 0.89 ns at ss instead of 2.51 ns, which is the kit cells' largest characterised slew, because at the default floor the cosimulated runs stopped on that edge (design note on the slow CKG edge). The trim reads keep `chgtol=1e-16`, since one read still stopped at the default floor where its LOW comparator regenerated inside a 1 ns step, and so do the decks with the logic at transistor level (noload, off, ready and logic_views), whose flops' nodes need it. In the two clean-clone runs sim, step and heavy took 35, 11 and 13 CPU-minutes, against 61, 22 and 21 with the small floor and the load step's old disable window. logic_views runs at tt alone, with its reason in `signoff/moundpump.toml`. The no-load cycle at transistor level lasts 8.25 us and is the longest single run. The trim bench ends each read once its whole regulation cycles, counted from the second rising edge of ABOVE after reset, span 0.6 us, and looks every 0.1 us. Reading a sample's codes in one session was tried and dropped (design note on trim reads in one session). That clean-clone run took 69 minutes of wall time. The whole of `make test` needs more than the 180 CPU-minutes that a 2-core machine can give in CI's 120 minutes, as `signoff/pending` records.
 
 ## Use
 
