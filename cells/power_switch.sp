@@ -14,12 +14,12 @@ xmenb_n ENB enable VSS VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u p
 * clock gate
 * The CLK device sits next to VSS, so a running clock only moves a node that is already at VSS while EN is low.
 * HV devices have little drive at 1.1 V and -20 C, so CKG is sized for a 0.9 ns edge at ss into the clock tree, inside the kit cells' 2.5 ns slew range.
-xmclk_pa clock_bar CLK VDD VDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand, about 2 ns into the output inverter
-xmclk_pb clock_bar enable VDD VDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand
-xmclk_na clock_bar enable clock_stack VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand, series pair
+xmclk_pa clock_bar CLK VDD VDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand, drives the 24 um output inverter in about 2 ns
+xmclk_pb clock_bar enable VDD VDD sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand, same as xmclk_pa
+xmclk_na clock_bar enable clock_stack VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand, series pair, as wide as the pmos since the stack halves its drive
 xmclk_nb clock_stack CLK VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ nand, series pair
 xmckg_p CKG clock_bar VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2 as=4.4p ad=2.9p ps=20u pd=13u $ 0.9 ns edge at ss into the clock tree, 2.5 ns at 4 um
-xmckg_n CKG clock_bar VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.7p ad=2.7p ps=16.7u pd=16.7u $ drives the control clock tree input
+xmckg_n CKG clock_bar VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.7p ad=2.7p ps=16.7u pd=16.7u $ half of xmckg_p, for a falling edge no slower than the rising one
 
 * ready gate
 * The enable device sits next to the output, so READY falls with EN whatever level RDY has while VDDSW collapses.
