@@ -30,12 +30,18 @@ xlow vrefin fbb low vddsw 0 comparator
 
 * The run starts from these values without an operating point, because the operating point of the string, the switch trees and both comparators failed at ss. Code 0 is held longer because the string settles from these values with about 1 us.
 .ic v(vddsw)={vdd} v(vhv)=3.0 v(fb)=0.634 v(fbb)=0.643
-.options method=gear reltol=1e-4
+
+* The largest step is 20 ns, since between the code changes and the VHV step the string only settles. Each
+* of those edges is a corner of its source, where ngspice shortens the step, so the edges and the step
+* delay keep their resolution. A comparator still regenerates on its own as FB or FBB settles through its
+* trip point, so chgtol sits under the charge of its femtofarad nodes to let that edge limit the step. At
+* the default the run stopped at ff inside such a 20 ns step.
+.options method=gear reltol=1e-4 chgtol=1e-16
 .save v(vhv) v(fb) v(fbb) i(voutput)
 
 .control
 set num_threads=1
-tran 1n 102u uic
+tran 1n 102u 0 20n uic
 
 * trim line, read at the end of each code
 set bow = 0

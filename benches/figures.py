@@ -13,6 +13,12 @@ T_SUPPLIES_SETTLED = 50e-9
 C_LOAD = 200e-12
 # a disabled rail counts as empty under this level
 V_EMPTY = 0.1
+# the disabled deck starts from its operating point, and its first clock cycle is left out
+T_OFF_SETTLED = 0.1e-6
+# the reset deck watches READY for three clock periods after the pump is let run, and READY
+# follows the RDY flop through the ready gate within nanoseconds
+PERIODS_AFTER_RUN = 3
+READY_FOLLOWS = 10e-9
 
 # a no-load burst window opens before ABOVE falls and closes once the last stroke has settled
 BURST_BEFORE = 0.1e-6
@@ -132,13 +138,27 @@ def ready(waves):
     """READY while the rail is still below 90 % of its set point, which must be low.
 
     The first 50 ns are left out, because every node of the deck starts at 0 V there and the
-    supplies are still charging the decoupling.
+    supplies are still charging the decoupling. The run must hold three rising edges of CKG after
+    the synchroniser's RUN rises, and READY_FOLLOWS after the third, since a flop that wakes high
+    shows at one of those edges.
     """
-    settled = waves["time"] > 50e-9
-    below = settled & (waves["v(vhv)"] < 0.9 * 3.0)
+    t = measure.column(waves, "time")
+    supply = corner_supply()
+    starts = measure.rising_edges(t, measure.column(waves, "v(xpump.xcontrol.run)"), supply)
+    if not len(starts):
+        raise ValueError("ready: RUN never rises, so the pump is never let run")
+    clock = measure.rising_edges(t, measure.column(waves, "v(xpump.ckg)"), supply)
+    after = clock[clock > starts[0]]
+    if len(after) < PERIODS_AFTER_RUN or t[-1] < after[PERIODS_AFTER_RUN - 1] + READY_FOLLOWS:
+        raise ValueError(f"ready: the run ends at {1e6 * t[-1]:.3g} us, before READY can follow the "
+                         f"rising edge of CKG {PERIODS_AFTER_RUN} periods after RUN rises "
+                         f"at {1e6 * starts[0]:.3g} us")
+
+    settled = t > 50e-9
+    below = settled & (measure.column(waves, "v(vhv)") < 0.9 * 3.0)
     if not np.any(below):
         raise ValueError("ready: the rail was never below 90 % of its set point")
-    return {"ready_early_v": float(np.max(waves["v(ready)"][below]))}
+    return {"ready_early_v": float(np.max(measure.column(waves, "v(ready)")[below]))}
 
 
 def noload(waves):
@@ -175,8 +195,18 @@ def noload(waves):
 
 
 def off(waves):
-    t = waves["time"]
-    current = -measure.window_mean(t, waves["i(vsupply)"], t[-1] - 1.5e-6, t[-1])
+    """Mean VDD current over the whole clock cycles after the first 0.1 us.
+
+    The always-on clock gate draws a charge at every clock edge, so the window runs from one rising
+    edge of the bench clock to a later one and counts each edge once.
+    """
+    t = measure.column(waves, "time")
+    edges = measure.rising_edges(t, measure.column(waves, "v(clk)"), corner_supply())
+    edges = edges[edges >= T_OFF_SETTLED]
+    if len(edges) < 2:
+        raise ValueError(f"the clock rises {len(edges)} times after {1e6 * T_OFF_SETTLED:g} us, "
+                         "and a whole clock cycle needs two rising edges")
+    current = -measure.window_mean(t, measure.column(waves, "i(vsupply)"), edges[0], edges[-1])
     return {"idd_na": 1e9 * current}
 
 

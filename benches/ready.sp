@@ -28,14 +28,17 @@ vload load_enable 0 1
 * chgtol sits under the charge of the femtofarad logic nodes so that their edges limit the step, since at
 * the default a 1 ns step can land inside a comparator or flop edge and the failed Newton step stops the run
 .options method=gear reltol=1e-4 chgtol=1e-16
-* 0.8 us covers the switched rail's rise, reset release at about 0.27 us and three clock periods
-* after the synchroniser lets the pump run, which is where a flop that wakes high would show
+.save v(vhv) v(ready) v(xpump.rstb) v(xpump.vddsw) v(xpump.ckg) v(xpump.xcontrol.run)
+
+* The run covers the switched rail's rise, reset release at about 0.26 us and three clock periods after
+* the synchroniser lets the pump run at 0.4 us, which is where a flop that wakes high would show. It stops
+* 20 ns after the third of those CKG edges, and the ready figure refuses a run that ends earlier.
 .control
 set num_threads=1
-tran 0.2n 0.8u 0 1n uic
+tran 0.2n 0.72u 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata ready.txt v(vhv) v(ready) v(xpump.rstb) v(xpump.vddsw)
+wrdata ready.txt v(vhv) v(ready) v(xpump.rstb) v(xpump.vddsw) v(xpump.ckg) v(xpump.xcontrol.run)
 rusage time
 .endc
 .end

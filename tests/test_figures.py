@@ -176,3 +176,85 @@ def test_noload_missing_column():
     del waves["v(xpump.above)"]
     with pytest.raises(ValueError, match="above"):
         figures.noload(waves)
+
+
+LEAKAGE = 33.6e-9
+EDGE_CHARGE = 0.15e-15
+CLOCK = 100e-9
+
+
+def off_waves(end=0.41e-6, first_cycle_charge=EDGE_CHARGE):
+    """A disabled pump that leaks LEAKAGE and draws EDGE_CHARGE 0.5 ns after each clock edge.
+
+    The first clock cycle draws first_cycle_charge at each of its edges instead.
+    """
+    t = np.linspace(0, end, int(round(end / 0.1e-9)) + 1)
+    phase = np.mod(t, CLOCK)
+    clock = np.interp(phase, [0, 0.2e-9, 50e-9, 50.2e-9, CLOCK], [0, VDD, VDD, 0, 0])
+    supply = np.full_like(t, LEAKAGE)
+    for edge in np.arange(0, end, CLOCK / 2):
+        charge = first_cycle_charge if edge < CLOCK else EDGE_CHARGE
+        inside = (t >= edge + 0.5e-9) & (t < edge + 1.5e-9)
+        supply[inside] += charge / 1e-9
+    return {"time": t, "v(vhv)": np.zeros_like(t), "v(clk)": clock, "i(vsupply)": -supply}
+
+
+def test_off_known_answer():
+    result = figures.off(off_waves())
+    assert result["idd_na"] == pytest.approx(1e9 * (LEAKAGE + 2 * EDGE_CHARGE / CLOCK), rel=1e-3)
+
+
+def test_off_leaves_out_the_first_cycle():
+    result = figures.off(off_waves(first_cycle_charge=10 * EDGE_CHARGE))
+    assert result["idd_na"] == pytest.approx(1e9 * (LEAKAGE + 2 * EDGE_CHARGE / CLOCK), rel=1e-3)
+
+
+def test_off_counts_whole_cycles_only():
+    # a run that stops inside a cycle gives the same mean as one that stops at its end
+    short = figures.off(off_waves(end=0.41e-6))
+    long = figures.off(off_waves(end=0.47e-6))
+    assert long["idd_na"] == pytest.approx(short["idd_na"], rel=1e-6)
+
+
+def test_off_needs_a_whole_clock_cycle():
+    with pytest.raises(ValueError, match="rises 1 times"):
+        figures.off(off_waves(end=0.15e-6))
+
+
+RUN_RISES = 0.4e-6
+
+
+def ready_waves(end=0.72e-6, ready_level=0.4e-3):
+    """A pump whose RUN rises at a CKG edge at 0.4 us and whose rail climbs from there, READY held low."""
+    t = np.linspace(0, end, int(round(end / 0.1e-9)) + 1)
+    phase = np.mod(t, CLOCK)
+    clock = np.interp(phase, [0, 0.2e-9, 50e-9, 50.2e-9, CLOCK], [0, VDD, VDD, 0, 0])
+    run = np.where(t > RUN_RISES + 0.3e-9, VDD, 0.0)
+    vhv = np.clip((t - RUN_RISES) * 3e6, 0.05, None)
+    ready = np.full_like(t, ready_level)
+    return {"time": t, "v(vhv)": vhv, "v(ready)": ready, "v(xpump.ckg)": clock, "v(xpump.xcontrol.run)": run}
+
+
+def test_ready_known_answer():
+    waves = ready_waves()
+    waves["v(ready)"][np.argmin(np.abs(waves["time"] - 0.65e-6))] = 0.03
+    assert figures.ready(waves)["ready_early_v"] == pytest.approx(0.03)
+
+
+def test_ready_leaves_out_the_first_50_ns():
+    waves = ready_waves()
+    waves["v(ready)"][waves["time"] < 40e-9] = 0.25
+    assert figures.ready(waves)["ready_early_v"] == pytest.approx(0.4e-3)
+
+
+def test_ready_needs_three_periods_after_run():
+    # the third CKG edge after RUN is at 0.7 us, and READY needs some nanoseconds to follow it
+    with pytest.raises(ValueError, match="before READY can follow"):
+        figures.ready(ready_waves(end=0.705e-6))
+
+
+def test_ready_needs_run_to_rise():
+    waves = ready_waves()
+    waves["v(xpump.xcontrol.run)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="RUN never rises"):
+        figures.ready(waves)
