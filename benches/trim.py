@@ -26,19 +26,21 @@ READ_CODES = (0, 15)
 NOMINAL_CODE = 8
 LOAD = 50e-6
 
-# The control logic leaves reset about 0.25 us after the start and runs all four slices until ABOVE
-# rises, which lifts the rail over its set point. Whole cycles therefore count from the second rising
-# edge of ABOVE after RELEASE, and a read ends at the first rising edge at which they span SPAN. It
-# pauses every PAUSE_STEP from FIRST_PAUSE to look.
-RELEASE = 0.3e-6
+# A read starts OFFSET over the nominal set point with the load off, and the load comes on at LOAD_ON,
+# after the third rising clock edge from the reset's release, so ABOVE is high when the logic first
+# runs and the boost latch is set before the rail falls. The first stroke then opens an ordinary
+# regulation cycle. OFFSET covers the drawn divider's spread of the set point (about 7 mV a sigma).
+# Whole cycles count from the first rising edge of ABOVE after it first falls, and a read ends at the
+# first rising edge at which they span SPAN. It pauses every PAUSE_STEP from FIRST_PAUSE to look.
+OFFSET = 0.02
+LOAD_ON = 0.32e-6
 SPAN = 0.6e-6
-FIRST_PAUSE = 1.5e-6
-PAUSE_STEP = 0.1e-6
+FIRST_PAUSE = 0.8e-6
+PAUSE_STEP = 0.05e-6
 # At code 15 the base slice alone can balance 50 uA a few mV under the set point, and BOOST then
 # joins only after 16 clock periods, so a cycle there lasts up to 2.1 us (slow corner). A read that
 # holds too few cycles by LIMIT fails.
 LIMIT = 5.5e-6
-OFFSET = 0.0
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses: .*failed", re.I)
 BROKEN = re.compile(r"^(ngspice \d+ -> )?\s*(error|fatal)\b|interrupted due to error|no such command|"
@@ -65,13 +67,12 @@ def write_deck(folder):
         project_text("cells/control_cosim.sp"),
         project_text("cells/moundpump.sp"),
         project_text("benches/fixture.sp"),
-        project_text("benches/regulating.sp"),
+        project_text("benches/reading.sp"),
+        project_text("benches/probes.sp"),
         "venable en_source 0 {vdd}",
         "renable en_source en 50",
-        "vload load_enable 0 1",
-        # The reads keep the small charge floor, since at the default the LOW comparator of one tt sample
-        # regenerated inside a 1 ns step 44 ns after the start and the read stopped.
-        ".options method=gear reltol=1e-3 chgtol=1e-16",
+        f"vload load_enable 0 pwl(0 0 {LOAD_ON} 0 {LOAD_ON + 0.2e-9} 1)",
+        ".options method=gear reltol=1e-3",
         ".end",
     ]
     deck = folder / "trim.sp"
@@ -133,8 +134,21 @@ def drawn_devices(listing):
 
 def counted_edges(waves, supply):
     """Rising edges of ABOVE from the one that opens the first counted cycle."""
-    edges = measure.rising_edges(waves["time"], waves["v(xpump.above)"], supply)
-    return edges[edges >= RELEASE][1:]
+    t, above = waves["time"], waves["v(xpump.above)"]
+    falls = measure.rising_edges(t, supply - above, supply)
+    if len(falls) == 0:
+        return falls
+    edges = measure.rising_edges(t, above, supply)
+    return edges[edges > falls[0]]
+
+
+def start_fault(waves, supply):
+    """Why a read did not start as an ordinary regulation cycle, or None."""
+    falls = measure.rising_edges(waves["time"], supply - waves["v(xpump.above)"], supply)
+    if len(falls) and falls[0] < LOAD_ON:
+        return (f"ABOVE fell at {falls[0]:.4g} s, before the load came on, so the read started under the "
+                f"sample's set point and the logic ran a start-up burst")
+    return None
 
 
 def enough_cycles(waves, supply):
@@ -174,9 +188,12 @@ def read(deck, folder, name, code, vdd, temp):
         session.close()
 
     t = waves["time"]
+    fault = start_fault(waves, vdd)
+    if fault:
+        raise RuntimeError(f"{name}: {fault}")
     if not enough_cycles(waves, vdd):
         raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s without whole regulation "
-                           f"cycles spanning {SPAN:.4g} s after the start-up burst")
+                           f"cycles spanning {SPAN:.4g} s after ABOVE first fell")
     return figures.regulation(waves, counted_edges(waves, vdd)[0], t[-1], vdd), drawn
 
 

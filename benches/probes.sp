@@ -1,0 +1,14 @@
+* step-control probes on the comparators
+* Each probe copies a node of a comparator's decision loop, 1 V up, onto a 1 pF capacitor, through a
+* behavioural source that draws nothing from the circuit. Include it in every deck at the default charge
+* floor: the femtofarad nodes of a regenerating comparator hold less charge than that floor, so their
+* truncation error never limits the step, and a 1 ns step taken inside a decision fails its Newton
+* iteration for good. The probe's charge is over the floor, so the step shrinks while a comparator decides.
+bprobe_above_out probe_above_out 0 v=v(xpump.above)+1
+cprobe_above_out probe_above_out 0 1p
+bprobe_above_left probe_above_left 0 v=v(xpump.xabove.left)+1
+cprobe_above_left probe_above_left 0 1p
+bprobe_low_out probe_low_out 0 v=v(xpump.low)+1
+cprobe_low_out probe_low_out 0 1p
+bprobe_low_left probe_low_left 0 v=v(xpump.xlow.left)+1
+cprobe_low_left probe_low_left 0 1p
