@@ -3,6 +3,7 @@ moundpump READY through enable and start-up with every control flop forced to on
 .include "$ROOT/build/control/control.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
+.include "$ROOT/benches/probes.sp"
 
 * enabled from the start, so the flops wake with the switched rail in the state given
 venable en_source 0 {vdd}
@@ -26,8 +27,10 @@ vload load_enable 0 1
 .ic v(xpump.xcontrol.xabove_meta.net5)={state*vdd} v(xpump.xcontrol.xabove_meta.net4)={state*vdd} v(xpump.xcontrol.xabove_meta.net2)={(1-state)*vdd} v(xpump.xcontrol.xabove_meta.net6)={(1-state)*vdd}
 
 * chgtol sits under the charge of the femtofarad logic nodes so that their edges limit the step, since at
-* the default a 1 ns step can land inside a comparator or flop edge and the failed Newton step stops the run
-.options method=gear reltol=1e-4 chgtol=1e-16
+* the default a 1 ns step can land inside a comparator or flop edge and the failed Newton step stops the run.
+* With the comparators' step-control probes, reltol 1e-3 moved ready_early_v by 0.002 mV against 1e-4 at
+* 0.45 of the CPU.
+.options method=gear reltol=1e-3 chgtol=1e-16
 .save v(vhv) v(ready) v(xpump.rstb) v(xpump.vddsw) v(xpump.ckg) v(xpump.xcontrol.run)
 
 * The run covers the switched rail's rise, reset release at about 0.26 us and three clock periods after
