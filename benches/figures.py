@@ -53,11 +53,15 @@ def corner_supply():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def regulation(waves, t0, t1, supply):
-    """Mean VHV and efficiency over the whole regulation cycles inside [t0, t1], ripple over all of it."""
+def regulation(waves, t0, t1, supply, falling=False):
+    """Mean VHV and efficiency over the whole regulation cycles inside [t0, t1], ripple over all of it.
+
+    A cycle runs from a rising edge of ABOVE to the next, or from a falling edge to the next where
+    falling is set."""
     t = measure.column(waves, "time")
     vhv = measure.column(waves, "v(vhv)")
-    first, last = measure.whole_cycles(t, measure.column(waves, "v(xpump.above)"), t0, t1, supply)
+    above = measure.column(waves, "v(xpump.above)")
+    first, last = measure.whole_cycles(t, supply - above if falling else above, t0, t1, supply)
     p_out = vhv * measure.column(waves, "i(vload_sense)")
     p_in = -measure.column(waves, "v(vdd)") * measure.column(waves, "i(vsupply)")
     return {

@@ -30,8 +30,9 @@ LOAD = 50e-6
 # after the third rising clock edge from the reset's release, so ABOVE is high when the logic first
 # runs and the boost latch is set before the rail falls. The first stroke then opens an ordinary
 # regulation cycle. OFFSET covers the drawn divider's spread of the set point (about 7 mV a sigma).
-# Whole cycles count from the first rising edge of ABOVE after it first falls, and a read ends at the
-# first rising edge at which they span SPAN. It pauses every PAUSE_STEP from FIRST_PAUSE to look.
+# Whole cycles run from a falling edge of ABOVE to the next, where the rail is at the same level, and
+# count from the first fall. A read ends at the first falling edge at which they span SPAN, and pauses
+# every PAUSE_STEP from FIRST_PAUSE to look.
 OFFSET = 0.02
 LOAD_ON = 0.32e-6
 SPAN = 0.6e-6
@@ -133,18 +134,13 @@ def drawn_devices(listing):
 
 
 def counted_edges(waves, supply):
-    """Rising edges of ABOVE from the one that opens the first counted cycle."""
-    t, above = waves["time"], waves["v(xpump.above)"]
-    falls = measure.rising_edges(t, supply - above, supply)
-    if len(falls) == 0:
-        return falls
-    edges = measure.rising_edges(t, above, supply)
-    return edges[edges > falls[0]]
+    """Falling edges of ABOVE, each of which closes one counted cycle and opens the next."""
+    return measure.rising_edges(waves["time"], supply - waves["v(xpump.above)"], supply)
 
 
 def start_fault(waves, supply):
     """Why a read did not start as an ordinary regulation cycle, or None."""
-    falls = measure.rising_edges(waves["time"], supply - waves["v(xpump.above)"], supply)
+    falls = counted_edges(waves, supply)
     if len(falls) and falls[0] < LOAD_ON:
         return (f"ABOVE fell at {falls[0]:.4g} s, before the load came on, so the read started under the "
                 f"sample's set point and the logic ran a start-up burst")
@@ -193,8 +189,8 @@ def read(deck, folder, name, code, vdd, temp):
         raise RuntimeError(f"{name}: {fault}")
     if not enough_cycles(waves, vdd):
         raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s without whole regulation "
-                           f"cycles spanning {SPAN:.4g} s after ABOVE first fell")
-    return figures.regulation(waves, counted_edges(waves, vdd)[0], t[-1], vdd), drawn
+                           f"cycles spanning {SPAN:.4g} s from the first fall of ABOVE")
+    return figures.regulation(waves, counted_edges(waves, vdd)[0], t[-1], vdd, falling=True), drawn
 
 
 def main():

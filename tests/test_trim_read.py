@@ -6,6 +6,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import figures  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
 trim_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim_bench)
@@ -21,16 +23,31 @@ def above_waves(first_fall, period, end):
     return {"time": t, "v(xpump.above)": above}
 
 
-def test_cycles_count_from_the_first_rise_after_the_first_fall():
-    waves = above_waves(0.45e-6, 0.3e-6, 1.3e-6)
+def test_cycles_count_from_the_first_fall():
+    waves = above_waves(0.45e-6, 0.3e-6, 1.1e-6)
     edges = trim_bench.counted_edges(waves, SUPPLY)
-    assert np.allclose(edges, [0.6e-6, 0.9e-6, 1.2e-6], atol=2e-9)
+    assert np.allclose(edges, [0.45e-6, 0.75e-6, 1.05e-6], atol=2e-9)
     assert trim_bench.enough_cycles(waves, SUPPLY)
 
 
 def test_two_edges_short_of_the_span_are_not_enough():
     waves = above_waves(0.45e-6, 0.3e-6, 1.0e-6)
     assert not trim_bench.enough_cycles(waves, SUPPLY)
+
+
+def test_figures_over_cycles_between_falls():
+    period, first_fall, end = 0.3e-6, 0.45e-6, 1.1e-6
+    waves = above_waves(first_fall, period, end)
+    t = waves["time"]
+    ripple = np.where(t < first_fall, 0.0, 0.01 * np.sin(2 * np.pi * (t - first_fall) / period))
+    waves["v(vhv)"] = 3.0 + ripple
+    waves["v(vdd)"] = np.full_like(t, SUPPLY)
+    waves["i(vload_sense)"] = np.full_like(t, 50e-6)
+    waves["i(vsupply)"] = -waves["v(vhv)"] * 50e-6 / SUPPLY / 0.6
+    result = figures.regulation(waves, first_fall, end, SUPPLY, falling=True)
+    assert abs(result["vhv_mean_v"] - 3.0) < 1e-6
+    assert abs(result["efficiency_pct"] - 60.0) < 1e-6
+    assert abs(result["ripple_mv"] - 20.0) < 0.1
 
 
 def test_a_start_under_the_set_point_is_refused():
