@@ -5,11 +5,13 @@ moundpump disable at 50 uA, re-enable with the rail charged, then disable until 
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/regulating.sp"
 
-* disable at 0.6 us, re-enable at 1.4 us with the rail still near 2.4 V, disable again at 3.6 us
+* disable at 0.6 us, re-enable at 1.4 us with the rail still near 2.4 V, disable again at 2.4 us
+* The second disable falls 1 us after the re-enable, once the first strokes have passed (0.36 to
+* 0.66 us after EN rises). The rail has regained its set point by then at tt and ff and stands 0.2 V under it at ss.
 * the stimulator stops its load while the macro is disabled
-venable en_source 0 pwl(0 {vdd} 0.6u {vdd} 0.6002u 0 1.4u 0 1.4002u {vdd} 3.6u {vdd} 3.6002u 0)
+venable en_source 0 pwl(0 {vdd} 0.6u {vdd} 0.6002u 0 1.4u 0 1.4002u {vdd} 2.4u {vdd} 2.4002u 0)
 renable en_source en 50
-vload load_enable 0 pwl(0 1 0.6u 1 0.6002u 0 1.4u 0 1.4002u 1 3.6u 1 3.6002u 0)
+vload load_enable 0 pwl(0 1 0.6u 1 0.6002u 0 1.4u 0 1.4002u 1 2.4u 1 2.4002u 0)
 
 * the default charge floor moved each forward-bias figure by under 7 mV against chgtol=1e-16 at ss, at 0.59 of the CPU
 .options method=gear reltol=1e-3
@@ -17,7 +19,7 @@ vload load_enable 0 pwl(0 1 0.6u 1 0.6002u 0 1.4u 0 1.4002u 1 3.6u 1 3.6002u 0)
 set num_threads=1
 * the run ends once the rail is empty, and fails if that has not happened 16.4 us after EN fell
 stop when v(vhv) < 0.1
-tran 0.2n 20u 0 1n
+tran 0.2n 18.8u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata disable.txt v(en) v(vhv) v(vdd) v(xpump.vin) v(xpump.mid) v(xpump.vddsw) v(xpump.xs0.xstage1.a) v(xpump.xs0.xstage1.b) v(xpump.xs0.xstage1.well) v(xpump.xs0.xstage1.pwell) v(xpump.xs0.xstage2.a) v(xpump.xs0.xstage2.b) v(xpump.xs0.xstage2.well) v(xpump.xs0.xstage2.pwell) v(xpump.xs1.xstage1.a) v(xpump.xs1.xstage1.b) v(xpump.xs1.xstage1.well) v(xpump.xs1.xstage1.pwell) v(xpump.xs1.xstage2.a) v(xpump.xs1.xstage2.b) v(xpump.xs1.xstage2.well) v(xpump.xs1.xstage2.pwell) v(xpump.xs2.xstage1.a) v(xpump.xs2.xstage1.b) v(xpump.xs2.xstage1.well) v(xpump.xs2.xstage1.pwell) v(xpump.xs2.xstage2.a) v(xpump.xs2.xstage2.b) v(xpump.xs2.xstage2.well) v(xpump.xs2.xstage2.pwell) v(xpump.xs3.xstage1.a) v(xpump.xs3.xstage1.b) v(xpump.xs3.xstage1.well) v(xpump.xs3.xstage1.pwell) v(xpump.xs3.xstage2.a) v(xpump.xs3.xstage2.b) v(xpump.xs3.xstage2.well) v(xpump.xs3.xstage2.pwell)

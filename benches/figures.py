@@ -10,7 +10,11 @@ T_ENABLE = 1e-6
 T_RESET_RELEASE = 0.3e-6
 # the start-up deck starts every node at 0 V, so forward bias counts once VDD and the always-on nodes have charged
 T_SUPPLIES_SETTLED = 50e-9
+# settling is judged against the mean of the last 5 us, which must all come after it
+FINAL_WINDOW = 5e-6
 C_LOAD = 200e-12
+# the heavy deck counts whole cycles once its start-up burst has taken MID from its initial level
+T_HEAVY_CYCLES = 1e-6
 # a disabled rail counts as empty under this level
 V_EMPTY = 0.1
 
@@ -71,7 +75,12 @@ def forward(waves, t0, t1):
 def sim(waves):
     t = waves["time"]
     figures = regulation(waves, t[-1] - 4e-6, t[-1], corner_supply())
-    figures["t_settle_us"] = 1e6 * measure.settle_time(t, waves["v(vhv)"], T_ENABLE)
+    settle = measure.settle_time(t, waves["v(vhv)"], T_ENABLE, final=FINAL_WINDOW)
+    if T_ENABLE + settle + FINAL_WINDOW > t[-1]:
+        raise ValueError(f"VHV settles {1e6 * settle:.3g} us after enable, and the run ends "
+                         f"{1e6 * (t[-1] - T_ENABLE - settle):.3g} us later, short of the "
+                         f"{1e6 * FINAL_WINDOW:.3g} us final window")
+    figures["t_settle_us"] = 1e6 * settle
     figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, T_SUPPLIES_SETTLED, t[-1])
     figures["ready_end_v"] = float(waves["v(ready)"][-1])
     return figures
@@ -181,20 +190,20 @@ def off(waves):
 
 
 def heavy(waves):
-    """Mean VHV over the whole regulation cycles in the last 2 us.
+    """Mean VHV over the whole regulation cycles from the first rising edge of ABOVE after 1 us to the last.
 
-    A pump whose regulation cycle is longer than that span (ABOVE rises fewer than twice in it, as
-    at ss and 1.1 V) has no whole cycle there, so its rail is averaged over the whole span instead.
+    The deck ends on the second such edge, so the mean covers one whole cycle. A pump whose ABOVE
+    has not risen twice after 1 us by the end of the run has no whole cycle, so its rail is averaged
+    over the last 2 us instead.
     """
     t = measure.column(waves, "time")
     vhv = measure.column(waves, "v(vhv)")
     above = measure.column(waves, "v(xpump.above)")
-    t0, t1 = t[-1] - 2e-6, t[-1]
     supply = corner_supply()
     edges = measure.rising_edges(t, above, supply)
-    if np.count_nonzero((edges >= t0) & (edges <= t1)) < 2:
-        return {"vhv_mean_v": measure.window_mean(t, vhv, t0, t1)}
-    first, last = measure.whole_cycles(t, above, t0, t1, supply)
+    if np.count_nonzero(edges >= T_HEAVY_CYCLES) < 2:
+        return {"vhv_mean_v": measure.window_mean(t, vhv, t[-1] - 2e-6, t[-1])}
+    first, last = measure.whole_cycles(t, above, T_HEAVY_CYCLES, t[-1], supply)
     return {"vhv_mean_v": measure.window_mean(t, vhv, first, last)}
 
 

@@ -13,7 +13,27 @@ vload load_enable 0 1
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
+
+* Whole cycles count from 1 us, once the start-up burst has taken MID from its initial level (design
+* note "Trim efficiency from a window shorter than a regulation cycle"). The run ends on the second
+* rising edge of ABOVE after that, or at 3 us for a pump that has not regulated by then.
+let high = 0.8 * @vsupply[dc]
+let low = 0.2 * @vsupply[dc]
+stop when time > 1e-6
 tran 0.2n 3u 0 1n
+repeat 2
+  if time[length(time) - 1] lt 3e-6
+    delete all
+    stop when v(xpump.above) < $&low
+    resume
+  end
+  if time[length(time) - 1] lt 3e-6
+    delete all
+    stop when v(xpump.above) > $&high
+    resume
+  end
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata heavy.txt v(vhv) i(vsupply) v(xpump.above)

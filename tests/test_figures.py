@@ -176,3 +176,59 @@ def test_noload_missing_column():
     del waves["v(xpump.above)"]
     with pytest.raises(ValueError, match="above"):
         figures.noload(waves)
+
+
+def heavy_waves(rises, end):
+    """A rail that falls from 3.0 V to 2.8 V over the start-up and then holds a sawtooth, and ABOVE
+    high for 50 ns from each rise."""
+    t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    vhv = np.where(t < 1e-6, 3.0 - 0.2 * t / 1e-6, 2.95 + 0.1 * ((t - 1e-6) % 0.5e-6) / 0.5e-6)
+    above = np.zeros_like(t)
+    for rise in rises:
+        above[(t >= rise) & (t < rise + 50e-9)] = VDD
+    return {"time": t, "v(vhv)": vhv, "v(xpump.above)": above}
+
+
+def test_heavy_mean_over_the_whole_cycles_from_the_first_rise_after_1_us():
+    # the rise at 0.7 us is left out, and the cycle from 1.2 to 1.7 us holds one whole sawtooth, whose mean is 3.00 V
+    result = figures.heavy(heavy_waves([0.7e-6, 1.2e-6, 1.7e-6], end=1.75e-6))
+    assert result["vhv_mean_v"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_heavy_without_two_rises_after_1_us_averages_the_last_two_microseconds():
+    waves = heavy_waves([0.7e-6, 2.2e-6], end=3e-6)
+    expected = float(np.mean(waves["v(vhv)"][waves["time"] >= 1e-6]))
+    assert figures.heavy(waves)["vhv_mean_v"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_heavy_needs_the_corner_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(ValueError, match="SIGNOFF_VDD"):
+        figures.heavy(heavy_waves([1.2e-6, 1.7e-6], end=1.75e-6))
+
+
+def sim_waves(t_reached, end):
+    """A rail that rises linearly from the enable edge to 3.0 V at t_reached and then holds a sawtooth
+    of 20 mV, with ABOVE rising at the top of each tooth and every junction reverse-biased."""
+    t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    ramp = np.clip((t - figures.T_ENABLE) / (t_reached - figures.T_ENABLE), 0, 1) * 3.0
+    tooth = 0.02 * ((t - t_reached) % 0.5e-6) / 0.5e-6
+    vhv = np.where(t < t_reached, ramp, 2.99 + tooth)
+    above = np.where((t > t_reached) & ((t - t_reached) % 0.5e-6 < 50e-9), VDD, 0.0)
+    waves = disable_waves(end=end)
+    waves = {name: np.interp(t, waves["time"], column) for name, column in waves.items()}
+    waves.update({"time": t, "v(vhv)": vhv, "v(xpump.above)": above, "v(ready)": np.full_like(t, VDD),
+                  "i(vsupply)": np.full_like(t, -150e-6), "i(vload_sense)": np.full_like(t, 50e-6)})
+    return waves
+
+
+def test_sim_settling_with_a_final_window_after_it():
+    # the 1 us running mean of a 0.75 V/us ramp enters the 2 % band 0.6 us after the rail reaches 3.0 V
+    result = figures.sim(sim_waves(t_reached=figures.T_ENABLE + 4e-6, end=figures.T_ENABLE + 9.8e-6))
+    assert result["t_settle_us"] == pytest.approx(4.6, abs=0.01)
+    assert result["vhv_mean_v"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_sim_fails_when_the_run_ends_inside_the_final_window():
+    with pytest.raises(ValueError, match="short of the 5 us final window"):
+        figures.sim(sim_waves(t_reached=figures.T_ENABLE + 4e-6, end=figures.T_ENABLE + 9.3e-6))
