@@ -3,6 +3,7 @@ moundpump disable at 50 uA, re-enable with the rail charged, then disable until 
 .include "$ROOT/cells/control_cosim.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
+.include "$ROOT/benches/probes.sp"
 .include "$ROOT/benches/regulating.sp"
 
 * disable at 0.6 us, re-enable at 1.4 us with the rail still near 2.4 V, disable again at 2.4 us

@@ -3,6 +3,7 @@ moundpump regulating at 100 uA
 .include "$ROOT/cells/control_cosim.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
+.include "$ROOT/benches/probes.sp"
 .include "$ROOT/benches/regulating.sp"
 
 venable en_source 0 {vdd}

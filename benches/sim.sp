@@ -3,6 +3,7 @@ moundpump enable, start-up into 200 pF with 50 uA, and regulation at code 8
 .include "$ROOT/cells/control_cosim.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
+.include "$ROOT/benches/probes.sp"
 
 * enable at 1 us, load on from the enable edge
 venable en_source 0 pwl(0 0 1u 0 1.0002u {vdd})

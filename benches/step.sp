@@ -3,6 +3,7 @@ moundpump 0 to 100 uA load step and its release
 .include "$ROOT/cells/control_cosim.sp"
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
+.include "$ROOT/benches/probes.sp"
 .include "$ROOT/benches/regulating.sp"
 
 * enabled throughout, load step at 1 us, release at 3 us
