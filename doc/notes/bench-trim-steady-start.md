@@ -1,5 +1,9 @@
 # Trim reads started off the divider's shares and drifted through the read
 
-A trim read held every divider node at its nominal share of the starting rail and ran the control logic out of a 0.25 us reset, so all four slices ran until ABOVE first rose, and whole cycles counted from the second rising edge. The rail levels at which ABOVE fell then climbed by 3.9, 2.9 and 2.5 mV in successive cycles of the code 0 read of tt sample 1, a time constant near 1.2 us. A drawn sample's string does not divide at the nominal shares, and the capacitive dividers on FB and FBB held the held level for microseconds, so each read measured a rail that was still moving. That read gave 2.8396 V where the steady rail is 2.8462 V.
+A trim read held every divider node at its nominal share of the starting rail and ran the control logic out of a 0.25 us reset, so all four slices ran until ABOVE first rose, and whole cycles counted from the second rising edge. The rail levels at which ABOVE fell then climbed by 3.9, 2.9 and 2.5 mV in successive cycles of the code 0 read of tt sample 1, a time constant near 1.2 us. A drawn sample's string does not divide at the nominal shares, and the capacitive dividers on FB and FBB held the forced level for microseconds, so each read measured a rail that was still moving. That read gave 2.8396 V where the steady rail is 2.8462 V.
 
 A read now starts from `benches/reading.sp`, which leaves the divider to the operating point, so FB and FBB start on the drawn sample's shares. The rail starts 20 mV over the nominal set point with the load off, the reset delay starts 0.1 V under the detector's trip point, and the load comes on at 0.32 us, after the logic has run for one clock edge with ABOVE high and set the boost latch. The first stroke therefore opens an ordinary regulation cycle, and the same read gave falling levels of 2.8312, 2.8313, 2.8313 and 2.8313 V and a mean of 2.8462 V. The read fails if ABOVE falls before the load comes on, because the logic would then run a start-up burst.
+
+Whole cycles now run from one falling edge of ABOVE to the next, counted from the first, since the rail is at the same level at both ends and the first fall opens the first stroke. A read of ss sample 1 then took 374 s of CPU against 646 s when its cycles ran between rising edges, and its verified mean moved by 2.1 mV.
+
+The efficiency of the first cycles is not yet that of a settled pump. In a 3.5 us read of tt sample 1 at code 8, the first two cycles gave 65.7 and 62.6 % and the next five 67.2 to 67.4 %, while the mean of each cycle fell by 0.4 mV a cycle from 3.0103 V. The read's efficiency therefore sits up to about 3 points under the settled figure, on the safe side of its row.
