@@ -19,7 +19,7 @@ from moundpump import measure  # noqa: E402
 BENCH = "logic_views"
 COSIM_VIEW = "cells/control_cosim.sp"
 TRANSISTOR_VIEW = "build/control/control.sp"
-T_ENABLE = 1e-6
+T_ENABLE = 0.2e-6
 
 
 def decks():
