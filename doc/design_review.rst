@@ -214,15 +214,15 @@ that fixed it, on the extracted doubler.
    * - 21
      - The step bench drops EN at 4.5 us and ends 1 us later with VHV still near 2.1 to 2.4 V, counts the PMOS pairs only, and no bench enables a pump whose rail is still charged.
      - major
-     - A disable bench of its own drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again once the rail has regained its set point, and runs until VHV is under 0.1 V, failing if it never gets there. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
+     - A disable bench of its own drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again 1 us after that, once the first strokes have passed, and runs until VHV is under 0.1 V, failing if it never gets there. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
      - disable at every corner (fwd_disable, fwd_n_disable, fwd_reenable, fwd_n_reenable)
-     - Extracted doubler, tt, ss and ff: 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) while disabled, and 0.140, 0.104 and 0.162 V (PMOS) and 0.197, 0.185 and 0.242 V (p-well) at re-enable from 2.34, 2.46 and 2.10 V. Every figure moves by under 7 mV between the default charge floor and ``chgtol=1e-16``.
+     - Extracted doubler, tt, ss and ff: 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) while disabled, and 0.140, 0.105 and 0.161 V (PMOS) and 0.197, 0.184 and 0.243 V (p-well) at re-enable from 2.34, 2.46 and 2.10 V. Every figure moves by under 7 mV between the default charge floor and ``chgtol=1e-16``.
    * - 22
      - tt: the no-load estimate reads a first burst that runs all four slices after reset, from a state that still holds stored charge.
      - minor
      - The noload bench starts from a settled no-load state 0.7 us before a base-slice burst, written outside CI by ``benches/noload_state.py``. It judges the row by the direct mean between two falling edges of ABOVE and prints the estimate beside it, and the estimate refuses a burst whose input-to-output charge ratio is under 3.
      - noload at tt; tests/test_measure.py and tests/test_figures.py (a burst at a ratio of 2.4 must fail); ``doc/results/noload_direct.md``
-     - noload at tt: direct mean 17.28 uA over one cycle of 8.25 us, estimate 17.29 uA, burst charge ratio 4.37. A check run with the logic in Icarus from the same state held two cycles within 6 ns and 0.02 uA of each other (``doc/results/noload_direct.md``).
+     - noload at tt: direct mean 17.33 uA over one cycle of 8.25 us, estimate 17.34 uA, burst charge ratio 4.37. A check run with the logic in Icarus from the same state held two cycles within 6 ns and 0.02 uA of each other (``doc/results/noload_direct.md``).
    * - 23
      - A fresh clone stops in ``make sim CORNER=tt`` on a Python package that only ``.ci/run`` installed.
      - major
@@ -232,9 +232,9 @@ that fixed it, on the extracted doubler.
    * - 24
      - ``make test`` took 374 to 434 CPU-minutes, which a 2-core machine cannot give inside CI's 120 minutes.
      - critical
-     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The default charge floor was stopping the cosimulated decks at the edges of CKG, which rose in 2.51 ns at ss, the kit cells' largest characterised slew. The CKG inverter is four times wider (0.89 ns), and sim, step, heavy and the new disable bench run at the default floor (design note on the slow CKG edge). The trim reads keep ``chgtol=1e-16``, since one read still stopped at the default floor where a comparator regenerated inside a 1 ns step, and a start with FB and FBB at their shares did not cure it. The decks with the logic at transistor level keep ``chgtol=1e-16``, since ready and logic_views still stopped without it. logic_views runs at tt alone, trim reads look every 0.1 us instead of 0.3 us, and the step bench ends at 4 us. Taking a sample's reads in one session was tried and dropped, because a code change leaves FB off its share for microseconds (design note on trim reads in one session).
-     - the CPU summary that ``make test`` prints; every whole-pump bench at its corners
-     - Not met. The clean-clone run printed the CPU of every bench, 415 CPU-minutes with the trim bench as landed on a machine running up to 16 simulations on 8 cores, against 374 to 434 before, since the trim reads keep ``chgtol=1e-16`` and the noload and disable benches are longer (``doc/results/before_after.md``, section CPU). The whole exceeds 180 CPU-minutes and stands in the pending list.
+     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The CKG inverter is four times wider (0.89 ns at ss against the kit cells' largest characterised slew of 2.51 ns), since the cosimulated decks stopped on that edge at the default charge floor (design note on the slow CKG edge). A comparator deciding inside a 1 ns step stopped a trim read at the default floor, because its nodes hold less charge than the floor, so every deck at that floor and the ready and no-load decks include step-control probes that copy each comparator's output and decision node onto a capacitor that draws nothing from the circuit (design note on the comparator decision that escaped the step control). The trim reads then run at the default floor, start on the drawn sample's divider shares with a short reset and the load held off until the boost latch is set, and take whole cycles between falling edges of ABOVE (design note on the steady trim start). Ready and noload run at reltol 1e-3, and the divider, off, logic_views, sim, step, heavy and disable benches end once their figures are in. Taking a sample's reads in one session, and pausing a read at each fall of ABOVE, were tried and dropped.
+     - the CPU summary that ``make test`` prints; every whole-pump bench at its corners; tests/test_trim_read.py
+     - The clean-clone run on 8 cores printed 178.5 CPU-minutes for the benches (trim 74.5, sim 31.4), against 415 before on a loaded machine, and ``.ci/run`` printed 180.2 CPU-minutes for the whole of ``make test``. That is at the 180 CPU-minute budget and not under the 140 that leaves room for the model's bench, so the row stays in the pending list (``doc/results/before_after.md``, section CPU).
    * - 25
      - The ``make sim`` plot calls the extracted core a schematic.
      - minor

@@ -4,6 +4,8 @@ A trim read held every divider node at its nominal share of the starting rail an
 
 A read now starts from `benches/reading.sp`, which leaves the divider to the operating point, so FB and FBB start on the drawn sample's shares. The rail starts 20 mV over the nominal set point with the load off, the reset delay starts 0.1 V under the detector's trip point, and the load comes on at 0.32 us, after the logic has run for one clock edge with ABOVE high and set the boost latch. The first stroke therefore opens an ordinary regulation cycle, and the same read gave falling levels of 2.8312, 2.8313, 2.8313 and 2.8313 V and a mean of 2.8462 V. The read fails if ABOVE falls before the load comes on, because the logic would then run a start-up burst.
 
-Whole cycles now run from one falling edge of ABOVE to the next, counted from the first, since the rail is at the same level at both ends and the first fall opens the first stroke. A read of ss sample 1 then took 374 s of CPU against 646 s when its cycles ran between rising edges, and its verified mean moved by 2.1 mV.
+Whole cycles now run from one falling edge of ABOVE to the next, counted from the first, since the rail is at the same level at both ends and the first fall opens the first stroke. A read of ss sample 1 then took 374 s of CPU against 646 s when its cycles ran between rising edges, and its verified mean moved by 2.1 mV. Counted from the first fall, the code 0 read of tt sample 1 gives 2.8436 V, 2.6 mV under the cycles that follow, since its first stroke starts from rest.
 
-The efficiency of the first cycles is not yet that of a settled pump. In a 3.5 us read of tt sample 1 at code 8, the first two cycles gave 65.7 and 62.6 % and the next five 67.2 to 67.4 %, while the mean of each cycle fell by 0.4 mV a cycle from 3.0103 V. The read's efficiency therefore sits up to about 3 points under the settled figure, on the safe side of its row.
+Cycles between falling edges also hold the efficiency steadier than cycles between rising edges. In a 3.5 us read of tt sample 1 at code 8, successive cycles between rising edges gave 65.7, 62.6, 67.2 and 67.3 %, and between falling edges 67.5, 67.0, 66.9 and then 66.8 % for seven cycles, while the mean of each cycle fell by 0.4 mV a cycle from 3.0103 V. In a 1.4 us read of ff sample 1 at code 8, cycles between rising edges gave 58.3, 50.1 and 58.3 %, and between falling edges 54.6, 54.5, 54.1 and 54.1 %, with cycle means that alternate between 3.012 and 3.007 V, so a read holds at least two cycles.
+
+A read that paused at each fall of ABOVE (`stop when` on ABOVE, then `resume`) instead of every 50 ns of simulated time was tried, to end each read at its last edge. The untrimmed read of tt sample 2 then stopped with "timestep too small" at 0.748 us, where the same read without those pauses runs through, so a pause is not taken inside a comparator's decision and the reads keep their fixed pauses.

@@ -1,6 +1,6 @@
 # Disable with the rail charged, and re-enable
 
-While EN is low the discharge switch takes VHV from its set point to under 0.1 V, the plates rest where the clock stopped, and the wells hold their last level. The disable bench (`benches/disable.sp`) covers that span and the re-enable of a pump whose rail is still charged, which a stimulator that gates the macro between pulse trains will do. It starts in regulation at code 8 with 50 uA, drops EN at 0.6 us, raises it again at 1.4 us with the rail near 2.4 V, drops it once more at 3.6 us after the rail has regained its set point, and runs until VHV is under 0.1 V. The load stops whenever EN is low. The run fails if the rail is not empty 16.4 us after the last fall of EN.
+While EN is low the discharge switch takes VHV from its set point to under 0.1 V, the plates rest where the clock stopped, and the wells hold their last level. The disable bench (`benches/disable.sp`) covers that span and the re-enable of a pump whose rail is still charged, which a stimulator that gates the macro between pulse trains will do. It starts in regulation at code 8 with 50 uA, drops EN at 0.6 us, raises it again at 1.4 us with the rail near 2.4 V, drops it once more at 2.4 us, 1 us after the re-enable and after the first strokes that set the re-enable figures, and runs until VHV is under 0.1 V. The load stops whenever EN is low. The run fails if the rail is not empty 16.4 us after the last fall of EN. The runs below are of the earlier cut, which dropped EN the second time at 3.6 us, once the rail had regained its set point.
 
 The forward-bias figures are the largest V(p+) - V(n-well) over every PMOS pair of every slice and the power switch (vfwd), and the largest V(p-well) - V(n+) over every n+ terminal under its isolated p-well and each p-well over its n-well (vfwd_n). The disabled figures count both spans with EN low, the re-enable figures the span from the rising edge of EN to the next fall. Each has a project row of 0.3 V at every corner.
 
@@ -62,3 +62,7 @@ Before this bench, the step bench dropped EN at 4.5 us and ended at 5.5 us, with
 | CPU | 452 s | 561 s | 399 s |
 
 These runs are on the extracted doubler with `chgtol=1e-16`, which the step bench keeps. The load-step forward biases equal those of the clean-clone CI run in the README to the millivolt, so the shorter window loses nothing. The CPU figures were taken with the machine loaded beyond its eight cores, so they are not comparable with the CI run's.
+
+## Second disable 1 us after the re-enable
+
+The bench as committed drops EN the second time at 2.4 us instead of 3.6 us, to save CPU time. At ss, in `signoff sim signoff/moundpump.toml disable --corner ss` before and after that change, all four forward-bias figures and the rail at re-enable were the same to the last printed digit, the rail was empty 13.80 us after the last fall of EN instead of 14.02 us, and the run took 21,212 time points instead of 24,780. The figures of the bench as committed at every corner are in the README's results.
