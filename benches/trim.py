@@ -29,7 +29,9 @@ LOAD = 50e-6
 # A read starts OFFSET over the nominal set point with the load off, and the load comes on at LOAD_ON,
 # after the third rising clock edge from the reset's release, so ABOVE is high when the logic first
 # runs and the boost latch is set before the rail falls. The first stroke then opens an ordinary
-# regulation cycle. OFFSET covers the drawn divider's spread of the set point (about 7 mV a sigma).
+# regulation cycle. A drawn sample whose set point lies over that start (the divider's spread is about
+# 16 mV a sigma) sees ABOVE fall before the load comes on and runs a start-up burst first, and its count
+# starts at the fall that follows the burst.
 # Whole cycles run from a falling edge of ABOVE to the next, where the rail is at the same level, and
 # count from the first fall. A read ends at the first falling edge at which they span SPAN, and pauses
 # every PAUSE_STEP from FIRST_PAUSE to look.
@@ -134,17 +136,10 @@ def drawn_devices(listing):
 
 
 def counted_edges(waves, supply):
-    """Falling edges of ABOVE, each of which closes one counted cycle and opens the next."""
-    return measure.rising_edges(waves["time"], supply - waves["v(xpump.above)"], supply)
-
-
-def start_fault(waves, supply):
-    """Why a read did not start as an ordinary regulation cycle, or None."""
-    falls = counted_edges(waves, supply)
-    if len(falls) and falls[0] < LOAD_ON:
-        return (f"ABOVE fell at {falls[0]:.4g} s, before the load came on, so the read started under the "
-                f"sample's set point and the logic ran a start-up burst")
-    return None
+    """Falling edges of ABOVE after the load came on, each of which closes one counted cycle and opens
+    the next."""
+    falls = measure.rising_edges(waves["time"], supply - waves["v(xpump.above)"], supply)
+    return falls[falls > LOAD_ON]
 
 
 def enough_cycles(waves, supply):
@@ -184,9 +179,6 @@ def read(deck, folder, name, code, vdd, temp):
         session.close()
 
     t = waves["time"]
-    fault = start_fault(waves, vdd)
-    if fault:
-        raise RuntimeError(f"{name}: {fault}")
     if not enough_cycles(waves, vdd):
         raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4g} s without whole regulation "
                            f"cycles spanning {SPAN:.4g} s from the first fall of ABOVE")

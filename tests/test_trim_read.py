@@ -50,7 +50,7 @@ def test_figures_over_cycles_between_falls():
     assert abs(result["ripple_mv"] - 20.0) < 0.1
 
 
-def test_a_start_under_the_set_point_is_refused():
-    assert trim_bench.start_fault(above_waves(0.45e-6, 0.3e-6, 1.3e-6), SUPPLY) is None
-    fault = trim_bench.start_fault(above_waves(0.2e-6, 0.3e-6, 1.3e-6), SUPPLY)
-    assert fault and "before the load came on" in fault
+def test_a_start_under_the_set_point_counts_after_the_load_comes_on():
+    waves = above_waves(0.2e-6, 0.3e-6, 1.3e-6)
+    assert trim_bench.LOAD_ON < 0.5e-6
+    assert np.allclose(trim_bench.counted_edges(waves, SUPPLY), [0.5e-6, 0.8e-6, 1.1e-6], atol=2e-9)
