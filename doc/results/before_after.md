@@ -46,7 +46,7 @@ The block benches did not change except the divider, which now runs at a 20 ns s
 
 ## CPU
 
-The CPU of each bench, summed over its corners and samples from the `cpu_s` figures that `make test` reads. Before is the clean-clone run of the previous landing, with its trim line from the separate trim run at `chgtol=1e-16`, on a machine that ran up to 16 simulations on 8 cores. After is the clean-clone run of this landing on 8 cores with nothing else running, so part of the difference is the quieter machine.
+The CPU of each bench, summed over its corners and samples from the `cpu_s` figures that `make test` reads. Before is the clean-clone run of the previous landing, with its trim line from the separate trim run at `chgtol=1e-16`, on a machine that ran up to 16 simulations on 8 cores. After is the clean-clone run of this landing on 8 cores, with one other simulation running during its first minutes, so part of the difference is the quieter machine.
 
 | Bench | Runs | Before | After |
 |---|---|---|---|
