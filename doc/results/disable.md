@@ -18,7 +18,7 @@ Every run below simulates the whole pump with the extracted doubler, the other b
 | EN falling to VHV under 0.1 V (t_empty_us) | 10.11 us | 14.03 us | 6.69 us |
 | CPU | 324 s | 414 s | 286 s |
 
-These are the runs `signoff sim signoff/moundpump.toml disable --corner X --out build/runs/disable_X_default` of the bench as committed, at ngspice's default charge floor. Every row is met. The worst re-enable figure comes from the first strokes, 0.36 to 0.66 us after EN rises, where the p-well of a stage-2 half leads its falling node. At ss and ff the worst disabled figure comes from the 20 ns after the first fall of EN, which caught the pump inside a burst. The p-well of stage 2 also creeps up over MID while the rail empties, and reaches 0.031 V at tt and 0.129 V at ff by the end of the run. That drift goes on after the rail is empty, towards the disabled operating point, which this bench does not reach.
+These are the runs `signoff sim signoff/moundpump.toml disable --corner X --out build/runs/disable_X_default` of the bench with its second disable at 3.6 us, at ngspice's default charge floor. Every row is met. The worst re-enable figure comes from the first strokes, 0.36 to 0.66 us after EN rises, where the p-well of a stage-2 half leads its falling node. At ss and ff the worst disabled figure comes from the 20 ns after the first fall of EN, which caught the pump inside a burst. The p-well of stage 2 also creeps up over MID while the rail empties, and reaches 0.031 V at tt and 0.129 V at ff by the end of the run. That drift goes on after the rail is empty, towards the disabled operating point, which this bench does not reach.
 
 ## Charge floor
 
