@@ -226,9 +226,8 @@ def off(waves):
 def heavy(waves):
     """Mean VHV over the whole regulation cycles from the first rising edge of ABOVE after 1 us to the last.
 
-    The deck ends on the second such edge, so the mean covers one whole cycle. A pump whose ABOVE
-    has not risen twice after 1 us by the end of the run has no whole cycle, so its rail is averaged
-    over the last 2 us instead.
+    A pump whose ABOVE has not risen twice after 1 us by the end of the run has no whole cycle, so
+    its rail is averaged over the last 2 us instead.
     """
     t = measure.column(waves, "time")
     vhv = measure.column(waves, "v(vhv)")

@@ -16,24 +16,10 @@ vload load_enable 0 1
 set num_threads=1
 
 * Whole cycles count from 1 us, once the start-up burst has taken MID from its initial level (design
-* note "Trim efficiency from a window shorter than a regulation cycle"). The run ends on the second
-* rising edge of ABOVE after that, or at 3 us for a pump that has not regulated by then.
-let high = 0.8 * @vsupply[dc]
-let low = 0.2 * @vsupply[dc]
-stop when time > 1e-6
-tran 0.2n 3u 0 1n
-repeat 2
-  if time[length(time) - 1] lt 3e-6
-    delete all
-    stop when v(xpump.above) < $&low
-    resume
-  end
-  if time[length(time) - 1] lt 3e-6
-    delete all
-    stop when v(xpump.above) > $&high
-    resume
-  end
-end
+* note "Trim efficiency from a window shorter than a regulation cycle"). The run ends at a fixed 2.7 us,
+* past the second rising edge of ABOVE after 1 us at the slowest corner (2.60 us at ss), since a pause
+* at an edge of ABOVE with `stop when` and `resume` stopped the run at ss and 1.3 V.
+tran 0.2n 2.7u 0 1n
 
 set wr_singlescale
 set wr_vecnames

@@ -41,7 +41,7 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, disable, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt. After that run the trim bench was changed to count from the first fall of ABOVE after the load comes on, where it had refused a read whose ABOVE fell earlier. No read of that run did, so its figures stand. `doc/results/before_after.md` compares every figure with the previous landing and explains what moved.
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, disable, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt. After that run the trim bench was changed to count from the first fall of ABOVE after the load comes on, where it had refused a read whose ABOVE fell earlier. No read of that run did, so its figures stand. The heavy-load deck was also changed after that run, to end at a fixed 2.7 us instead of pausing at edges of ABOVE, because such a pause stopped it at ss and 1.3 V in the corners sweep (design note on the pause at an edge of ABOVE). Its rows come from `signoff sim signoff/moundpump.toml heavy --corner tt,ss,ff` of the deck as landed, on the same loaded machine. `doc/results/before_after.md` compares every figure with the previous landing and explains what moved.
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 37 mV | 64 to 84 mV | 43 to 46 mV | extracted core | met |
 | Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.996 V, code 8, ripple 23 mV | | | extracted core | met |
 | Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.53 % | | | extracted core | met |
-| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.975 V | 2.976 V | 2.978 V | extracted core | met |
+| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.976 V | 2.976 V | 2.977 V | extracted core | met |
 | No-load supply current, direct mean over one settled cycle (idd_noload) | 20 uA | 17.33 uA | | | extracted core | met |
 | Disabled supply current at 85 C (idd_off) | 200 nA | 36.5 nA | 9.1 nA | 166.4 nA | extracted core | met |
 | READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.40 mV, 0.40 mV | | | extracted core | met |
@@ -86,7 +86,7 @@ Each bench prints its own CPU (`cpu_s`), and `make test` sums it. The run of `.c
 | disable | 3 | 13.1 |
 | divider | 3 | 1.2 |
 | driver | 3 | 2.5 |
-| heavy | 3 | 7.7 |
+| heavy, pausing at edges of ABOVE | 3 | 7.7 |
 | logic_views | 1 | 8.1 |
 | noload | 1 | 12.8 |
 | off | 3 | 1.7 |
@@ -98,7 +98,7 @@ Each bench prints its own CPU (`cpu_s`), and `make test` sums it. The run of `.c
 | trim | 16 | 74.5 |
 | sum | | 178.5 |
 
-The whole of `make test`, with the build, pytest, the LVS and the DRC, took 180.2 CPU-minutes (179.1 user and 1.1 system, from the `times` line of `.ci/run`), which is at the 180 CPU-minutes that a 2-core machine gives in CI's 120 minutes and over the 140 that would leave room for the model's bench, so `signoff/pending` keeps the row.
+The whole of `make test`, with the build, pytest, the LVS and the DRC, took 180.2 CPU-minutes (179.1 user and 1.1 system, from the `times` line of `.ci/run`), which is at the 180 CPU-minutes that a 2-core machine gives in CI's 120 minutes and over the 140 that would leave room for the model's bench, so `signoff/pending` keeps the row. The heavy deck as landed, which runs to a fixed 2.7 us, took 200, 200 and 213 s at tt, ss and ff with eight other simulations on the machine, about 2 CPU-minutes more than the line above.
 
 The cosimulated decks (sim, step, heavy, disable and the trim reads) run at ngspice's default charge floor with reltol 1e-3. At that floor the nodes of a regenerating comparator hold less charge than the floor, so a 1 ns step could land inside a decision and stop the run, as one trim read did in the previous landing. Every such deck now includes `benches/probes.sp`, which copies each comparator's output and decision node onto a capacitor that the step control sees, and which draws nothing from the circuit (design note on the comparator decision that escaped the step control). The decks with the logic at transistor level keep `chgtol=1e-16` for the flops' nodes. With the probes, ready and noload run at reltol 1e-3 instead of 1e-4, at about half the CPU, and off and logic_views keep 1e-4. The trim reads start on the sample's own divider shares with the logic's reset shortened, take whole cycles between falling edges of ABOVE from the first, and end once they span 0.6 us (design note on the steady trim start). A tt sample took 238 to 326 s, an ss sample 292 to 346 s and an ff sample 218 to 249 s, against 790 to 890, 1100 to 1500 and 500 to 680 s before. The divider bench runs at a 20 ns step ceiling, the off bench over three clock cycles, logic_views from an enable at 0.2 us over six edges, and sim, step, heavy and disable end once their figures are in (design notes on the divider's step ceiling, the start-up lead-in and the no-load step settings). Pausing a trim read at each fall of ABOVE instead of at fixed times was tried and dropped, because a read of tt sample 2 then stopped at 0.748 us.
 

@@ -20,7 +20,7 @@ This landing cuts the CPU of the benches. The trim reads start on the drawn samp
 | disable, PMOS at re-enable (fwd_reenable) | 0.140 V | 0.105 V | 0.161 V | 0.140 V | 0.105 V | 0.161 V |
 | disable, p-well at re-enable (fwd_n_reenable) | 0.197 V | 0.184 V | 0.244 V | 0.197 V | 0.184 V | 0.243 V |
 | disable, EN falling to VHV under 0.1 V | 10.11 us | 14.02 us | 6.69 us | 10.12 us | 13.80 us | 6.67 us |
-| heavy mean VHV at 1.1 V (vhv_heavy) | 2.9758 V | 2.9757 V | 2.9767 V | 2.9751 V | 2.9757 V | 2.9776 V |
+| heavy mean VHV at 1.1 V (vhv_heavy) | 2.9758 V | 2.9757 V | 2.9767 V | 2.9758 V | 2.9757 V | 2.9767 V |
 | noload supply current (idd_noload) | 17.28 uA | | | 17.33 uA | | |
 | off supply current at 85 C (idd_off) | 36.5 nA | 9.1 nA | 166.5 nA | 36.5 nA | 9.1 nA | 166.4 nA |
 | ready with the flops forced to 0 and 1 (ready_reset) | 0.40 mV | | | 0.40 mV | | |
@@ -36,7 +36,7 @@ This landing cuts the CPU of the benches. The trim reads start on the drawn samp
 
 No forward bias moved by more than 10 mV. The largest is the p-well figure of the load step at ff, 1.6 mV higher, from the comparators' probes.
 
-The sim mean fell by 2.2 mV at tt and 2.7 mV at ss, and its ripple rose by 4.6 and 7.6 mV, because the run now ends at 10.8 us instead of 11.5 us and its 4 us regulation window sits earlier, while the rail still creeps up. At ss the mean of each whole cycle went 2.943, 2.957, 2.966, 2.969, 2.972 and 2.974 V between 5 and 11 us (design note on the start-up lead-in). The heavy mean is now taken over the first whole cycle after 1 us, which moved it by under 1 mV.
+The sim mean fell by 2.2 mV at tt and 2.7 mV at ss, and its ripple rose by 4.6 and 7.6 mV, because the run now ends at 10.8 us instead of 11.5 us and its 4 us regulation window sits earlier, while the rail still creeps up. At ss the mean of each whole cycle went 2.943, 2.957, 2.966, 2.969, 2.972 and 2.974 V between 5 and 11 us (design note on the start-up lead-in). The heavy run in that CI run paused at edges of ABOVE to end on its first whole cycle after 1 us, which moved its mean by under 1 mV, and the same pauses stopped it at ss and 1.3 V in the corners sweep. The deck as landed runs to a fixed 2.7 us and averages the whole cycles after 1 us, and its figures, from `signoff sim signoff/moundpump.toml heavy --corner tt,ss,ff` outside CI, equal those before (design note on the pause at an edge of ABOVE).
 
 The trim figures moved more, and for a reason in the earlier bench rather than the circuit. The earlier reads held every divider node at its nominal share, which a drawn sample's string does not give, and the capacitive dividers on FB and FBB kept that level for microseconds, so a read measured a rail that was still moving by about 3 mV a cycle. The code 0 read of tt sample 1 gave 2.8396 V then and gives 2.8436 V now, over its cycles from the first fall. Over the cycles from the first rise after that fall, where the falling levels no longer moved, the same start gave 2.8462 V, so the first stroke from rest still lowers a read by about 2.6 mV. The reads at codes 0 and 15 therefore now carry each sample's own divider, the chosen codes spread from 7 to 9, and the untrimmed sigma is that of the drawn string, 0.53 % against 0.23 %, still under its 1 % stretch row. The trimmed means lie within 23 mV of 3.00 V at every corner. The ss verify of sample 2 fell from 2.9922 V, in a rerun of the earlier bench, to 2.9769 V. The efficiency figures now come from cycles between falling edges of ABOVE counted from the first, and read 67.2 to 68.8 % at tt and 54.1 to 55.1 % at ff against 63.6 to 67.4 % and 49.8 to 54.4 %. Between rising edges successive cycles of one ff read gave 58.3, 50.1 and 58.3 %, and between falling edges 54.6, 54.5, 54.1 and 54.1 %, so the earlier figures depended on which cycles a window held (design note on the steady trim start).
 
