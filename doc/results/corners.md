@@ -1,5 +1,48 @@
 # Start-up and heavy-load benches over supply and temperature
 
+## Sweep on the decks of this landing
+
+`make corners` was run once on a clean clone of this landing's benches before the heavy deck's last change, with `make mc SEEDS=20` running beside it, so up to 16 simulations shared 8 cores and the CPU figures are those of a loaded machine. The heavy deck of that run ended its run by pausing at edges of ABOVE. Every figure is from the whole pump on the extracted doubler, with the control logic in Icarus, at the default charge floor with the comparators' step-control probes. A run named by the corner's own supply or temperature repeats the corner itself.
+
+| Run | Mean VHV | Ripple | Efficiency | Settling | PMOS forward bias | p-well forward bias | READY at the end | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, VDD 1.1 V | 2.9691 V | 67.8 mV | 64.4 % | 3.57 us | 0.134 V | 0.153 V | 1.100 V | 786 s |
+| tt, VDD 1.3 V | 2.9909 V | 48.1 mV | 62.1 % | 3.70 us | 0.158 V | 0.202 V | 1.300 V | 611 s |
+| ss, VDD 1.1 V | 2.9688 V | 86.4 mV | 65.7 % | 4.49 us | 0.146 V | 0.182 V | 1.100 V | 770 s |
+| ss, VDD 1.3 V | 2.9872 V | 61.6 mV | 64.2 % | 4.08 us | 0.139 V | 0.253 V | 1.300 V | 635 s |
+| ff, VDD 1.1 V | 2.9702 V | 67.5 mV | 59.1 % | 2.99 us | 0.146 V | 0.174 V | 1.100 V | 802 s |
+| ff, VDD 1.3 V | 2.9937 V | 48.1 mV | 53.0 % | 3.17 us | 0.169 V | 0.213 V | 1.300 V | 595 s |
+| tt, -20 C | 2.9884 V | 52.8 mV | 67.0 % | 3.92 us | 0.149 V | 0.156 V | 1.200 V | 652 s |
+| tt, 85 C | 2.9920 V | 47.0 mV | 64.3 % | 3.38 us | 0.143 V | 0.216 V | 1.200 V | 654 s |
+| ss, -20 C | 2.9688 V | 86.4 mV | 65.7 % | 4.49 us | 0.146 V | 0.182 V | 1.100 V | 702 s |
+| ss, 85 C | 2.9710 V | 85.3 mV | 63.6 % | 3.87 us | 0.113 V | 0.219 V | 1.100 V | 714 s |
+| ff, -20 C | stopped | | | | | | | |
+| ff, 85 C | 2.9937 V | 48.1 mV | 53.0 % | 3.17 us | 0.169 V | 0.213 V | 1.300 V | 573 s |
+
+| Run | Mean VHV at 100 uA | CPU |
+|---|---|---|
+| tt, VDD 1.1 V | 2.9751 V | 134 s |
+| tt, VDD 1.3 V | 2.9944 V | 98 s |
+| ss, VDD 1.1 V | 2.9757 V | 215 s |
+| ss, VDD 1.3 V | stopped, then 3.0015 V with the deck as landed | |
+| ff, VDD 1.1 V | 2.9776 V | 179 s |
+| ff, VDD 1.3 V | 2.9944 V | 121 s |
+| tt, -20 C, VDD 1.1 V | 2.9820 V | 165 s |
+| tt, 85 C, VDD 1.1 V | 2.9798 V | 155 s |
+| ss, -20 C, VDD 1.1 V | 2.9757 V | 207 s |
+| ss, 85 C, VDD 1.1 V | 2.9786 V | 201 s |
+| ff, -20 C, VDD 1.1 V | stopped, and again with the deck as landed | |
+| ff, 85 C, VDD 1.1 V | 2.9776 V | 158 s |
+
+Every start-up run that completed meets every row that the bench feeds, and the largest p-well forward bias is 0.253 V at ss and 1.3 V. Three runs of the sweep stopped with "timestep too small", each naming the isolbox diode of slice 0, stage 1:
+
+- The start-up run at ff and -20 C stopped at 6.670 us in regulation, 93 ns after a fall of ABOVE and with no pause in the deck, after ten steps at the 1 ns ceiling. The previous sweep ran this case through at `chgtol=1e-16`. It is not mended, and it stands in `signoff/pending` under the sweeps.
+- The heavy-load run at ss and 1.3 V stopped at 1.741 us after a pause at an edge of ABOVE. The stop reproduced alone, and the deck as landed, which runs to a fixed 2.7 us, ran the case through (design note on the pause at an edge of ABOVE).
+- The heavy-load run at ff, -20 C and 1.1 V stopped at 1.425 us, with the pausing deck and again with the deck as landed (`signoff sim signoff/moundpump.toml heavy --corner ff --at temp=-20`). Like the start-up run at ff and -20 C it is a stop at the default charge floor on the fastest and coldest devices, and it is not mended.
+
+## Earlier sweep
+
+
 `make corners` runs the start-up bench (`benches/sim.sp`, 50 uA into 200 pF, code 8) and the heavy-load bench (`benches/heavy.sp`, 100 uA) at tt, ss and ff, once with VDD at 1.1 and 1.3 V at each corner's own temperature (27, -20 and 85 C), and once at -20 and 85 C at each corner's own supply (1.2, 1.1 and 1.3 V). The two halves ran at once, each with three cores (`signoff sim signoff/moundpump.toml sim heavy --corner tt,ss,ff --at vdd=1.1,1.3 -j 3` and the same with `--at temp=-20,85`), on the circuit of this landing. Every figure is from the whole pump on the extracted doubler, with the control logic in Icarus. A run named by the corner's own supply or temperature repeats the corner itself, so ss at 1.1 V and ss at -20 C are one run twice.
 
 Every start-up run completed and meets every row that the bench feeds (main_corners 2.925 to 3.075 V, t_settle 20 us, fwd_startup and fwd_n_startup 0.3 V, ready_after_startup 0.9 V). The lowest mean is 2.9705 V at tt and 1.1 V, and the largest p-well forward bias 0.258 V at ss and 1.3 V.
