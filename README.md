@@ -71,7 +71,7 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | One drawn stage from rest (stage_forward_bias) | 0.3 V | 0.149 V | 0.186 V | 0.165 V | extracted core | met |
 | Its p-well from the disabled operating point (stage_forward_bias_n) | 0.3 V | 0.241 V | 0.318 V | 0.213 V | extracted core | misses at ss, pending |
 
-The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The start-up bench starts from 0 V under `uic`. From the disabled operating point that ngspice solves, which is the balanced point of each stage's cross-coupled pairs, it read fwd_startup 0.336 V and fwd_n_startup 0.307 V at ss in runs outside CI, and the drawn stage misses its p-well row from the same point (design note on start-up from the disabled operating point, `doc/results/disabled_state.md`). Both stand in `signoff/pending`. The disable bench drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, drops EN once more 1 us after that, and then runs until VHV is under 0.1 V, which took 10.1, 13.8 and 6.7 us at tt, ss and ff (`doc/results/disable.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.34 uA (`doc/results/noload_direct.md`). A trim read starts with the divider where the operating point puts it, on the drawn sample's own shares, and with the rail 20 mV over its nominal set point until the logic has set the boost latch, so its first cycle is an ordinary regulation cycle, and a sample whose set point lies over that start counts from the first fall after its start-up burst (design note on the steady trim start). The untrimmed spread is therefore that of the drawn divider, 0.53 % against the 0.23 % that the earlier start, which held the divider at its nominal shares, showed. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The block benches at the crossings of the ranges and the sweeps are in `doc/results/`, run before the CKG driver was widened and before the trim reads took their present start. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The start-up bench starts from 0 V under `uic`. From the disabled operating point that ngspice solves, which is the balanced point of each stage's cross-coupled pairs, it read fwd_startup 0.336 V and fwd_n_startup 0.307 V at ss in runs outside CI, and the drawn stage misses its p-well row from the same point (design note on start-up from the disabled operating point, `doc/results/disabled_state.md`). Both stand in `signoff/pending`. The disable bench drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, drops EN once more 1 us after that, and then runs until VHV is under 0.1 V, which took 10.1, 13.8 and 6.7 us at tt, ss and ff (`doc/results/disable.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.34 uA (`doc/results/noload_direct.md`). A trim read starts with the divider where the operating point puts it, on the drawn sample's own shares, and with the rail 20 mV over its nominal set point until the logic has set the boost latch, so its first cycle is an ordinary regulation cycle, and a sample whose set point lies over that start counts from the first fall after its start-up burst (design note on the steady trim start). The untrimmed spread is therefore that of the drawn divider, 0.53 % against the 0.23 % that the earlier start, which held the divider at its nominal shares, showed. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. `make corners` and `make mc SEEDS=20` ran once on this landing's decks (`doc/results/corners.md` and `mc.md`). The 20 start-up samples completed, with an untrimmed sigma of 0.60 %, and in the corners sweep the start-up and heavy-load runs at ff and -20 C stopped at the default charge floor, which `signoff/pending` lists. The block benches at the crossings of the ranges and `make trim SEEDS=20` are in `doc/results/` from before the CKG driver was widened and before the trim reads took their present start. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
