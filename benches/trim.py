@@ -33,7 +33,7 @@ LOAD = 50e-6
 # 16 mV a sigma) sees ABOVE fall before the load comes on and runs a start-up burst first, and its count
 # starts at the fall that follows the burst.
 # Whole cycles run from a falling edge of ABOVE to the next, where the rail is at the same level, and
-# count from the first fall. A read ends at the first falling edge at which they span SPAN, and pauses
+# count from the first fall after the load comes on. A read ends at the first falling edge at which they span SPAN, and pauses
 # every PAUSE_STEP from FIRST_PAUSE to look.
 OFFSET = 0.02
 LOAD_ON = 0.32e-6
