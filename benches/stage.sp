@@ -24,8 +24,8 @@ xdriver_next_a ph2 ph1 enb plate_next_a vdd vddsw 0 driver
 xdriver_next_b ph1 ph2 enb plate_next_b vdd vddsw 0 driver
 
 * the stage under test and the stage it feeds
-xstage vin mid plate_a plate_b vdd 0 doubler
-xnext mid vhv plate_next_a plate_next_b vdd 0 doubler
+xstage vin mid plate_a plate_b vddsw 0 doubler
+xnext mid vhv plate_next_a plate_next_b vddsw 0 doubler
 
 * one slice's share of the rail at start-up: a quarter of 200 pF, and 12.5 uA near 3 V
 * a resistor stands for the load, since a current source would pull the rail below ground before the pump starts

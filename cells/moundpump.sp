@@ -4,8 +4,8 @@ xplate_a1 PH1 PH2 ENB pa1 VDD VDDSW VSS driver
 xplate_b1 PH2 PH1 ENB pb1 VDD VDDSW VSS driver
 xplate_a2 PH2 PH1 ENB pa2 VDD VDDSW VSS driver
 xplate_b2 PH1 PH2 ENB pb2 VDD VDDSW VSS driver
-xstage1 VIN MID pa1 pb1 VDD VSS doubler
-xstage2 MID VHV pa2 pb2 VDD VSS doubler
+xstage1 VIN MID pa1 pb1 VDDSW VSS doubler
+xstage2 MID VHV pa2 pb2 VDDSW VSS doubler
 .ends slice
 
 .subckt moundpump CLK EN T0 T1 T2 T3 VREF VHV READY VDD VSS

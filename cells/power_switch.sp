@@ -54,6 +54,7 @@ xmrstb_n RSTB delayed_bar VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps
 * input switch
 xmvin VIN ENB VDD VDD sg13_hv_pmos w=1000u l=0.45u ng=20 as=220p ad=200p ps=1100u pd=1000u $ 20 mv at 400 ua at ss, about 15 na off at ff
 xcvin VSS VIN VSS VSS sg13_lv_nmos w=500u l=8u ng=10 as=100p ad=100p ps=600u pd=600u $ mos decoupling for the refill pulses, about 40 pf
+xmvin_off VIN ENB VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 ua, holds vin at vss while disabled and lets it fall slower than vhv after disable
 
 * switched rail
 xmvddsw VDDSW ENB VDD VDD sg13_hv_pmos w=200u l=0.45u ng=4 as=44p ad=40p ps=220u pd=200u $ 20 mv at 100 ua at ss
