@@ -13,3 +13,15 @@ bprobe_low_out probe_low_out 0 v=v(xpump.low)+1
 cprobe_low_out probe_low_out 0 1p
 bprobe_low_left probe_low_left 0 v=v(xpump.xlow.left)+1
 cprobe_low_left probe_low_left 0 1p
+bprobe_above_sharp probe_above_sharp 0 v=v(xpump.xabove.sharp)+1
+cprobe_above_sharp probe_above_sharp 0 1p
+bprobe_above_outbar probe_above_outbar 0 v=v(xpump.xabove.outbar)+1
+cprobe_above_outbar probe_above_outbar 0 1p
+bprobe_above_hyst probe_above_hyst 0 v=v(xpump.xabove.hyst)+1
+cprobe_above_hyst probe_above_hyst 0 1p
+bprobe_low_sharp probe_low_sharp 0 v=v(xpump.xlow.sharp)+1
+cprobe_low_sharp probe_low_sharp 0 1p
+bprobe_low_outbar probe_low_outbar 0 v=v(xpump.xlow.outbar)+1
+cprobe_low_outbar probe_low_outbar 0 1p
+bprobe_low_hyst probe_low_hyst 0 v=v(xpump.xlow.hyst)+1
+cprobe_low_hyst probe_low_hyst 0 1p

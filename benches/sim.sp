@@ -5,7 +5,7 @@ moundpump enable, start-up into 200 pF with 50 uA, and regulation at code 8
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/probes.sp"
 
-* enable at 1 us, load on from the enable edge
+* the run starts from the disabled macro's operating point, and EN rises at 1 us with the load
 venable en_source 0 pwl(0 0 1u 0 1.0002u {vdd})
 renable en_source en 50
 vload load_enable 0 pwl(0 0 1u 0 1.0002u 1)

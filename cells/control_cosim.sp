@@ -16,6 +16,15 @@ cpins_rstb RSTB VSS 76.5f $ 14 flop resets (71.2f), wire 7.5f
 cpins_above ABOVE VSS 5.9f $ nand2b, and2 and one flop data pin (6.2f), wire 2.0f
 cpins_low LOW VSS 1.8f $ one a21oi input (3.0f), wire 1.0f
 
+* step-control probes on the comparators' sense buffers
+* Each probe copies a buffer output, 1 V up, onto a 1 pF capacitor through a source that draws nothing, so the step
+* control resolves the edge that the bridge turns into an input event. The co-simulation cannot take back a step, and
+* runs at ff stopped on the step that followed a comparator edge crossing the buffer's threshold inside one step.
+bprobe_above_sensed probe_above_sensed VSS v=v(above_sensed)+1
+cprobe_above_sensed probe_above_sensed VSS 1p
+bprobe_low_sensed probe_low_sensed VSS v=v(low_sensed)+1
+cprobe_low_sensed probe_low_sensed VSS 1p
+
 * analog to digital
 asense [ck_sensed rstb_sensed above_sensed low_sensed] [ck_bit rstb_bit above_bit low_bit] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

@@ -30,11 +30,12 @@ xselect_nb b a pwell pwell sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41
 xisolation pwell well VSS isolbox w=16e-6 l=14e-6
 
 * p-well hold
-* The isolbox junction couples the p-well up with the well as the pre-bias follower charges it at power-up, and leaves it 0.4 V over IN while IN is still low.
+* The isolbox junction couples the p-well up with the well as the pre-bias follower charges it, and leaves it 0.4 V over IN while IN is still low.
 * 0.5 pF to VSS cuts that coupling to about a third, and is still small enough for the selector to take the p-well down with the low node of the first stroke.
 xhold pwell VSS cap_cmim w=18.3e-6 l=18.3e-6
 
 * well pre-bias
 * a minimum follower holds the well near VDD - Vth before the first plate edge and turns off once the selector lifts the well above VDD
+* the macro feeds VDD from its switched rail, so the follower is off and the well empty while disabled
 xprebias VDD VDD well VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends

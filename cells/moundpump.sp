@@ -4,6 +4,7 @@ xplate_a1 PH1 PH2 ENB pa1 VDD VDDSW VSS driver
 xplate_b1 PH2 PH1 ENB pb1 VDD VDDSW VSS driver
 xplate_a2 PH2 PH1 ENB pa2 VDD VDDSW VSS driver
 xplate_b2 PH1 PH2 ENB pb2 VDD VDDSW VSS driver
+* The doublers' pre-bias runs from VDDSW, not VDD, so the disabled pump holds no charge and its operating point is defined.
 xstage1 VIN MID pa1 pb1 VDDSW VSS doubler
 xstage2 MID VHV pa2 pb2 VDDSW VSS doubler
 .ends slice

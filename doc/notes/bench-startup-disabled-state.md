@@ -1,23 +1,23 @@
 # Start-up from the disabled operating point
 
-The whole-pump start-up bench runs `tran ... uic` from every node at 0 V, which is a macro that has just been powered. A version of it that solves the operating point with EN low and enables at 1 us, as the drawn stage bench already did, with its forward-bias windows counted from the first time point, was run at every corner. From that start the stage-1 p-well stands 0.30 to 0.31 V over VIN before anything moves, at ss, in both benches. The stage bench peaks at 0.318 V as the VIN switch closes (its gate pulls VIN down 9 mV through the overlap capacitance), and the whole pump at 0.307 V. At the first plate edge from the same start, the stage-2 flying node also leads its n-well by 0.336 V at ss, against 0.146 V from 0 V. The runs and figures are in the results "Start-up from the disabled state".
+The start-up bench and the drawn stage bench start from the operating point of the disabled macro, with EN low while ngspice solves it. In the first version of the pump that point held the stage-1 p-well 0.30 to 0.31 V over VIN at ss, and from it the stage bench read 0.318 V of p-well forward bias and the start-up bench 0.307 V, with 0.336 V of PMOS forward bias at the first plate edge of stage 2. The start-up bench therefore kept its start from 0 V under `uic` until the fix below.
 
 ## Cause
 
-The operating point that ngspice finds is the balanced point of the cross-coupled pairs, with A equal to B in every stage. There the p-well selectors have no gate drive, so each p-well floats between its n-well and its n+ nodes on junction leakage and the simulator's gmin. At ss and -20 C the isolbox's own reverse leakage is many decades under the 1e-12 S of gmin on each of its six diodes, so the level at that point is set by gmin. The same holds for the flying nodes of stage 2, which rest at 0.56 V, only 0.05 V under the pre-bias of their well, so the first stroke lifts one of them about 1 V over a well that the selector must then catch up.
+The well pre-bias follower of every stage ran from VDD, which stays up while the macro is disabled. It was the only source of charge in the disabled pump, so each well sat near VDD - Vth, and every flying node, p-well, VIN and MID floated between that level and VSS on junction leakage. At ss and -20 C the leakage is many decades under the simulator's gmin of 1e-12 S, so gmin set the levels, and the operating point was the balanced point of the cross-coupled pairs, with A equal to B and no gate drive on the p-well selectors. The stage-2 flying nodes rested at 0.56 V, 0.05 V under their well, so the first stroke lifted one of them about 1 V over a well that its selector then had to catch up.
 
-The balanced point is unstable. Released from it with EN and the clock held low, the stage bench's stage 1 tips within about 0.1 s of simulated time, at the default gmin and at 1e-15 alike, and so does stage 1 of every slice of the whole pump at 1e-15. One node rises to MID and WELL, the other falls to VIN, and the selector takes the p-well to the low node, so the p-well's forward bias falls to about 0 V. Started from such a relaxed state, with every node held to it during the operating point, the same stage deck reads 0.183 V of p-well forward bias and 0.111 V of PMOS forward bias at ss. ngspice could not solve the operating point directly at gmin 1e-15 (dynamic and true gmin stepping and source stepping all failed, also with the default point as nodeset and a lower pivot tolerance), so the low-gmin state was reached by that relaxation.
-
-## Attempts
+## Attempts that failed
 
 | Attempt | Change | Result at ss |
 |---|---|---|
-| 1 | none, the stage bench as landed with the row added | 0.318 V (0.241 V at tt, 0.214 V at ff), misses |
-| 2 | HV NMOS of 1 um from the p-well to IN, gated by ENB, in the isolbox (isolbox 18 by 14 um), drawn, DRC-clean and matched by the kit's KLayout LVS | stage 0.189 V (0.179 and 0.218 V at tt and ff), but the operating point at ss converged only through ngspice's transient fallback, and the whole pump's operating point at ss failed outright, so the run stopped at its first time point |
-| 3 | the stage bench with A and B held at 0.6 and 0.05 V (and the other way round) while the operating point is solved, standing for a tipped stage | 0.188 and 0.188 V, but the first time point held A and B at 0.39 V each with the p-well 0.087 V over VIN, so the start was neither the tipped state nor the balanced one, and it was not kept |
+| 1 | none, the stage bench with the row added | 0.318 V (0.241 V at tt, 0.214 V at ff) |
+| 2 | HV NMOS of 1 um from the p-well to IN, gated by ENB, drawn in the isolbox | stage 0.189 V, but the whole pump's operating point failed at ss, also with VIN held at VSS, with the device's body at VSS, or with nodesets on a tipped state |
+| 3 | the stage bench with A and B held at a tipped level during the operating point | 0.188 V, but the first time point was neither the tipped state nor the balanced one |
+| 4 | VIN held at VSS by a weak NMOS gated by ENB, pre-bias still from VDD | the operating point converged, but the p-well floated 0.335 V over VIN and the stage read 0.353 V |
+| 5 | HV NMOS from A to IN gated by ENB, which tips each stage while disabled | the operating point failed with nodesets, with larger iteration limits and with gmin at 1e-11, and converged only with `rshunt=1e12`, whose 1 pS to ground at every node outweighs the circuit's own leakage at ss |
 
-The tie of attempt 2 ends at IN and not at VSS, because a p-well held at VSS opened a path from the well pre-bias through the selectors and drew 6 uA disabled at ff (note "P-well discharge to VSS while IN is low"). With the tie, the disabled supply current at ff and 85 C read 152.6 nA on the schematic. The tie was taken out again, since a bench whose operating point does not converge starts from ngspice's 2 ns transient fallback and not from the disabled state, and a whole-pump run that stops fails its bench.
+## Fix
 
-## Open
+The doubler's VDD pin, which feeds only the pre-bias follower, is taken from VDDSW in the slice. The follower now charges the well once VDDSW rises at enable, some 250 ns before the reset is released and the first plate edge. A weak HV NMOS gated by ENB (0.5 by 20 um, about 1 uA) holds VIN at VSS while disabled, since the input switch's off current is otherwise the one charge source left and lifted VIN to 0.23 V at ff and 85 C. The disabled pump then holds no charge, and every node of it solves to within 4.3 mV of VSS at ff and 85 C, and within 25 uV at tt, at the default gmin and at 1e-15 alike, with the same supply current. The levels are in the results on the start-up from the disabled state.
 
-No attempt mends the failure. The stage row stands in `signoff/pending`, and the whole-pump start-up bench keeps its start from 0 V, under which fwd_startup and fwd_n_startup are met, while its start from the disabled state stands there as an open item with its figures. Every node that defines the start (VIN, MID, A, B, the wells and the p-wells) floats while disabled and rests on leakage ratios of femtoamperes, so a fix must give the stage a defined disabled state that the solver can find, and it must not raise the disabled current at ff. Two directions remain open: a bench start from a latched stage, which the relaxed run above shows once at ss for the stage alone, and VIN held at VSS while disabled, which bounds the levels of every node behind it at the cost of the input switch's off current.
+From that point the stage reads 0.188 V of p-well forward bias at ss, and the start-up bench 0.149 V of PMOS and 0.183 V of p-well forward bias at ss. The disabled supply current at 85 C fell from 166 to 80 nA at ff, since the followers no longer hold the wells up against leakage. VIN's pull-down is weak so that it leaves the discharge after disable to VHV's own switch, and the disable bench's figures at ss did not move.
