@@ -18,9 +18,11 @@ vload load_enable 0 pwl(0 1 0.6u 1 0.6002u 0 1.4u 0 1.4002u 1 2.4u 1 2.4002u 0)
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-* the run ends once the rail is empty, and fails if that has not happened 16.4 us after EN fell
-stop when v(vhv) < 0.1
-tran 0.2n 18.8u 0 1n
+* The run ends 0.2 us after the second disable, once the last strokes have settled (by 2.45 us at
+* ss), and writes every node for the discharge deck, which goes on at a larger step ceiling. The end
+* falls on a rising edge of the bench clock, whose pulse the discharge deck starts afresh.
+tran 0.2n 2.6u 0 1n
+wrnodev disable_state.sp
 set wr_singlescale
 set wr_vecnames
 wrdata disable.txt v(en) v(vhv) v(vdd) v(xpump.vin) v(xpump.mid) v(xpump.vddsw) v(xpump.xs0.xstage1.a) v(xpump.xs0.xstage1.b) v(xpump.xs0.xstage1.well) v(xpump.xs0.xstage1.pwell) v(xpump.xs0.xstage2.a) v(xpump.xs0.xstage2.b) v(xpump.xs0.xstage2.well) v(xpump.xs0.xstage2.pwell) v(xpump.xs1.xstage1.a) v(xpump.xs1.xstage1.b) v(xpump.xs1.xstage1.well) v(xpump.xs1.xstage1.pwell) v(xpump.xs1.xstage2.a) v(xpump.xs1.xstage2.b) v(xpump.xs1.xstage2.well) v(xpump.xs1.xstage2.pwell) v(xpump.xs2.xstage1.a) v(xpump.xs2.xstage1.b) v(xpump.xs2.xstage1.well) v(xpump.xs2.xstage1.pwell) v(xpump.xs2.xstage2.a) v(xpump.xs2.xstage2.b) v(xpump.xs2.xstage2.well) v(xpump.xs2.xstage2.pwell) v(xpump.xs3.xstage1.a) v(xpump.xs3.xstage1.b) v(xpump.xs3.xstage1.well) v(xpump.xs3.xstage1.pwell) v(xpump.xs3.xstage2.a) v(xpump.xs3.xstage2.b) v(xpump.xs3.xstage2.well) v(xpump.xs3.xstage2.pwell)

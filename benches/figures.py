@@ -13,8 +13,8 @@ T_SUPPLIES_SETTLED = 50e-9
 # settling is judged against the mean of the last 5 us, which must all come after it
 FINAL_WINDOW = 5e-6
 C_LOAD = 200e-12
-# the heavy deck counts whole cycles once its start-up burst has taken MID from its initial level
-T_HEAVY_CYCLES = 1e-6
+# the heavy deck turns its load on once the logic has set the boost latch, and counts cycles from then
+T_HEAVY_LOAD_ON = 0.32e-6
 # a disabled rail counts as empty under this level
 V_EMPTY = 0.1
 # the disabled deck starts from its operating point, and its first clock cycle is left out
@@ -98,7 +98,7 @@ def sim(waves):
 
 def step(waves):
     t = waves["time"]
-    t_step, t_release = 1e-6, 3e-6
+    t_step, t_release = 1e-6, 2.2e-6
     figures = {}
     # the first microsecond is the deck's own settling from its initial state, not the load step
     figures["vfwd_max_v"], figures["vfwd_n_max_v"] = forward(waves, t_step, t[-1])
@@ -224,19 +224,20 @@ def off(waves):
 
 
 def heavy(waves):
-    """Mean VHV over the whole regulation cycles from the first rising edge of ABOVE after 1 us to the last.
+    """Mean VHV over the whole regulation cycles from the first falling edge of ABOVE after the load comes on to the last.
 
-    A pump whose ABOVE has not risen twice after 1 us by the end of the run has no whole cycle, so
-    its rail is averaged over the last 2 us instead.
+    The rail stands at the same level at each fall of ABOVE, and the first fall opens the first stroke.
+    A pump whose ABOVE has not fallen twice after the load came on has no whole cycle, so its rail is
+    averaged over the run from the load's start instead.
     """
     t = measure.column(waves, "time")
     vhv = measure.column(waves, "v(vhv)")
     above = measure.column(waves, "v(xpump.above)")
     supply = corner_supply()
-    edges = measure.rising_edges(t, above, supply)
-    if np.count_nonzero(edges >= T_HEAVY_CYCLES) < 2:
-        return {"vhv_mean_v": measure.window_mean(t, vhv, t[-1] - 2e-6, t[-1])}
-    first, last = measure.whole_cycles(t, above, T_HEAVY_CYCLES, t[-1], supply)
+    falls = measure.rising_edges(t, supply - above, supply)
+    if np.count_nonzero(falls >= T_HEAVY_LOAD_ON) < 2:
+        return {"vhv_mean_v": measure.window_mean(t, vhv, T_HEAVY_LOAD_ON, t[-1])}
+    first, last = measure.whole_cycles(t, supply - above, T_HEAVY_LOAD_ON, t[-1], supply)
     return {"vhv_mean_v": measure.window_mean(t, vhv, first, last)}
 
 

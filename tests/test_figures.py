@@ -259,33 +259,34 @@ def test_ready_needs_run_to_rise():
     with pytest.raises(ValueError, match="RUN never rises"):
         figures.ready(waves)
 
-def heavy_waves(rises, end):
-    """A rail that falls from 3.0 V to 2.8 V over the start-up and then holds a sawtooth, and ABOVE
-    high for 50 ns from each rise."""
+def heavy_waves(falls, end):
+    """A rail that holds 3.02 V until the load comes on and then a sawtooth falling from 3.05 V to
+    2.95 V in each 0.5 us from 0.4 us, with ABOVE high except for 50 ns from each fall."""
     t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
-    vhv = np.where(t < 1e-6, 3.0 - 0.2 * t / 1e-6, 2.95 + 0.1 * ((t - 1e-6) % 0.5e-6) / 0.5e-6)
-    above = np.zeros_like(t)
-    for rise in rises:
-        above[(t >= rise) & (t < rise + 50e-9)] = VDD
+    vhv = np.where(t < 0.4e-6, 3.02, 3.05 - 0.1 * ((t - 0.4e-6) % 0.5e-6) / 0.5e-6)
+    above = np.full_like(t, VDD)
+    for fall in falls:
+        above[(t >= fall) & (t < fall + 50e-9)] = 0
     return {"time": t, "v(vhv)": vhv, "v(xpump.above)": above}
 
 
-def test_heavy_mean_over_the_whole_cycles_from_the_first_rise_after_1_us():
-    # the rise at 0.7 us is left out, and the cycle from 1.2 to 1.7 us holds one whole sawtooth, whose mean is 3.00 V
-    result = figures.heavy(heavy_waves([0.7e-6, 1.2e-6, 1.7e-6], end=1.75e-6))
-    assert result["vhv_mean_v"] == pytest.approx(3.0, abs=1e-4)
+def test_heavy_mean_over_the_whole_cycles_from_the_first_fall_after_the_load_comes_on():
+    # the fall at 0.2 us comes before the load and is left out, and the cycles from 0.4 to 1.4 us hold two whole sawtooths, whose mean is 3.00 V
+    # each edge lands half a sample early, where the sawtooth has already jumped back, which moves the mean by 0.1 mV
+    result = figures.heavy(heavy_waves([0.2e-6, 0.4e-6, 0.9e-6, 1.4e-6], end=1.5e-6))
+    assert result["vhv_mean_v"] == pytest.approx(3.0, abs=2e-4)
 
 
-def test_heavy_without_two_rises_after_1_us_averages_the_last_two_microseconds():
-    waves = heavy_waves([0.7e-6, 2.2e-6], end=3e-6)
-    expected = float(np.mean(waves["v(vhv)"][waves["time"] >= 1e-6]))
+def test_heavy_without_two_falls_after_the_load_averages_the_run_from_the_load():
+    waves = heavy_waves([0.4e-6], end=1.5e-6)
+    expected = float(np.mean(waves["v(vhv)"][waves["time"] >= figures.T_HEAVY_LOAD_ON]))
     assert figures.heavy(waves)["vhv_mean_v"] == pytest.approx(expected, abs=1e-4)
 
 
 def test_heavy_needs_the_corner_supply(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(ValueError, match="SIGNOFF_VDD"):
-        figures.heavy(heavy_waves([1.2e-6, 1.7e-6], end=1.75e-6))
+        figures.heavy(heavy_waves([0.4e-6, 0.9e-6], end=1.5e-6))
 
 
 def sim_waves(t_reached, end):
