@@ -4,8 +4,10 @@ moundpump disable at 50 uA, re-enable with the rail charged, then disable until 
 .include "$ROOT/cells/moundpump.sp"
 .include "$ROOT/benches/fixture.sp"
 .include "$ROOT/benches/probes.sp"
-.include "$ROOT/benches/regulating.sp"
+.include "$ROOT/benches/reading.sp"
 
+* The reset is the short one of a trim read, about 80 ns, so the pump regulates for about 0.5 us before
+* the first disable at every corner, where the full reset delay ended at 0.55 us at ss.
 * disable at 0.6 us, re-enable at 1.4 us with the rail still near 2.4 V, disable again at 2.4 us
 * The second disable falls 1 us after the re-enable, once the first strokes have passed (0.36 to
 * 0.66 us after EN rises). The rail has regained its set point by then at tt and ff and stands 0.2 V under it at ss.
