@@ -31,6 +31,12 @@ xsupply_p rail gate_supply VDD VDD sg13_hv_pmos w=320u l=0.4u ng=32 as=63.8p ad=
 xout_p OUT gate_p rail rail sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 xout_n OUT gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* plate hold
+* The off supply switch lifts the plate on leakage while disabled (0.41 V at ss and 85 C), and the first low stroke after enable
+* then takes its flying node that far under VSS, so a weak nmos on ENB holds the plate at VSS. It sinks nanoamperes and takes
+* microseconds to discharge a plate, so the strokes around a disable are the drivers' own.
+xhold_n OUT ENB VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * wire loads, estimated
 cw_gate_p gate_p VSS 5f
 cw_gate_n gate_n VSS 3f

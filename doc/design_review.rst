@@ -208,13 +208,13 @@ that fixed it, on the extracted doubler.
    * - 20
      - ss: the start-up bench runs under ``uic`` from 0 V, and the stage bench's disabled operating point leaves the stage-1 p-well 0.309 V over VIN before anything moves (0.318 V at the VIN switch's edge), with no row on it.
      - major
-     - The stage bench's p-well figure has a project row of 0.3 V (stage_forward_bias_n). The solved disabled point is the balanced point of the cross-coupled pairs, where the p-well rests on gmin, and the stage leaves it within about 0.1 s of simulated time. Three attempts did not mend it: the bench as landed, a p-well tie to IN gated by ENB (its operating point at ss failed in the whole pump), and A and B held to a tipped level during the operating point (design note on start-up from the disabled operating point).
-     - stage at every corner (stage_forward_bias_n); ``doc/results/disabled_state.md``
-     - Stage bench: 0.241, 0.318 and 0.214 V at tt, ss and ff, so the row stands in the pending list at ss. From the relaxed state at ss the stage read 0.183 V (outside CI). The start-up bench from the disabled operating point read fwd_startup 0.336 V and fwd_n_startup 0.307 V at ss (outside CI), so the bench in CI keeps its start from 0 V and the start from the disabled state is listed as open.
+     - The stage bench's p-well figure has a project row of 0.3 V (stage_forward_bias_n). The solved disabled point was the balanced point of the cross-coupled pairs, where the p-well rested on gmin, because each well's pre-bias follower ran from VDD and was the only source of charge in the disabled pump. The doublers' VDD pin now takes VDDSW, so the follower charges the well only once the macro is enabled, and a weak NMOS gated by ENB holds VIN at VSS while disabled. Every node of the disabled pump then solves to within 4.3 mV of VSS, at the default gmin and at 1e-15 alike, and both benches start from that point. Five earlier attempts, among them p-well and flying-node ties gated by ENB, are in the design note on start-up from the disabled operating point.
+     - stage at every corner (stage_forward_bias_n); sim at every corner (fwd_startup, fwd_n_startup); ``doc/results/disabled_state.md``
+     - Stage bench: 0.178, 0.188 and 0.212 V at tt, ss and ff. Start-up bench from the disabled operating point: 0.146, 0.149 and 0.169 V (PMOS) and 0.176, 0.182 and 0.213 V (p-well). The disabled supply current at 85 C fell from 166.4 to 80.3 nA at ff. Runs outside CI named in ``doc/results/disabled_state.md``.
    * - 21
      - The step bench drops EN at 4.5 us and ends 1 us later with VHV still near 2.1 to 2.4 V, counts the PMOS pairs only, and no bench enables a pump whose rail is still charged.
      - major
-     - A disable bench of its own drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again 1 us after that, once the first strokes have passed, and runs until VHV is under 0.1 V, failing if it never gets there. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
+     - A disable bench of its own starts with the short reset of a trim read, drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again 1 us after that, once the first strokes have passed, and runs until VHV is under 0.1 V, failing if it never gets there. The discharge after the second disable runs in a second deck from the first deck's last state, at a 10 ns step ceiling. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
      - disable at every corner (fwd_disable, fwd_n_disable, fwd_reenable, fwd_n_reenable)
      - Extracted doubler, tt, ss and ff: 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) while disabled, and 0.140, 0.105 and 0.161 V (PMOS) and 0.197, 0.184 and 0.243 V (p-well) at re-enable from 2.34, 2.46 and 2.10 V. Every figure moves by under 7 mV between the default charge floor and ``chgtol=1e-16``.
    * - 22
