@@ -1,25 +1,25 @@
 # Start-up from the disabled state
 
-The drawn stage bench (`benches/stage.sp`) and the start-up bench (`benches/sim.sp`) both start from the operating point of the disabled macro. EN is low while ngspice solves it, and it rises 0.5 us (stage) or 1 us (start-up) later. Forward bias counts from the first time point, so the levels that the disabled pump holds are part of each figure. The doublers' pre-bias followers run from VDDSW and a weak NMOS gated by ENB holds VIN at VSS while disabled, so the disabled pump holds no charge (design note on start-up from the disabled operating point). Every run below is one thread, with the doubler extracted from the drawn cell and the other blocks schematic.
+The drawn stage bench (`benches/stage.sp`) and the start-up bench (`benches/sim.sp`) both start from the operating point of the disabled macro. EN is low while ngspice solves it, and it rises 0.5 us (stage) or 1 us (start-up) later. Forward bias counts from the first time point, so the levels that the disabled pump holds are part of each figure. The doublers' pre-bias followers run from VDDSW, and weak NMOS gated by ENB hold VIN and every plate at VSS while disabled, so the disabled pump holds no charge (design notes on start-up from the disabled operating point and on plates lifted by leakage). Every run below is one thread, with the doubler extracted from the drawn cell and the other blocks schematic.
 
 ## Operating point against gmin
 
-The operating point was solved at the default gmin of 1e-12 S and again at 1e-15 S, from the decks that `signoff sim signoff/moundpump.toml sim --corner X` (runs sim_f_tt, sim_f_ss and sim_f_ff) and `signoff sim signoff/doubler.toml stage --corner tt,ss,ff` (run stage_f) wrote, with their transient replaced by `op`. Dynamic gmin stepping converged in every case. Levels are in millivolts, for slice 0 of the whole pump (the four slices agree) and for the stage under test and the stage it feeds in the stage bench. The supply current is that of the whole pump's VDD source.
+The operating point was solved at the default gmin of 1e-12 S and again at 1e-15 S, from the decks that `signoff sim signoff/moundpump.toml sim --corner X` (runs deck_tt, deck_ss and deck_ff) and `signoff sim signoff/doubler.toml stage --corner tt,ss,ff` (run stage_h) wrote, with their transient replaced by `op`. Dynamic gmin stepping converged in every case. Levels are in millivolts, for slice 0 of the whole pump (the four slices agree) and for the stage under test and the stage it feeds in the stage bench. The supply current is that of the whole pump's VDD source.
 
 | Deck, corner | gmin | VIN | MID | Stage 1 A | Stage 1 B | Stage 1 WELL | Stage 1 PWELL | Stage 2 A | Stage 2 WELL | Stage 2 PWELL | Supply current |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Whole pump, tt | 1e-12 | 0.024 | 0.010 | 0.012 | 0.012 | 0.011 | 0.012 | 0.001 | 0.001 | 0.001 | 0.369 nA |
-| Whole pump, tt | 1e-15 | 0.024 | 0.012 | 0.013 | 0.013 | 0.013 | 0.013 | 0.001 | 0.001 | 0.001 | 0.369 nA |
-| Whole pump, ss | 1e-12 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.004 nA |
-| Whole pump, ss | 1e-15 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.004 nA |
-| Whole pump, ff | 1e-12 | 4.255 | 2.018 | 2.292 | 2.292 | 2.270 | 2.292 | 0.271 | 0.268 | 0.271 | 75.646 nA |
-| Whole pump, ff | 1e-15 | 4.255 | 2.019 | 2.293 | 2.293 | 2.271 | 2.293 | 0.271 | 0.268 | 0.271 | 75.646 nA |
+| Whole pump, tt | 1e-12 | 0.024 | 0.010 | 0.012 | 0.012 | 0.011 | 0.012 | 0.001 | 0.001 | 0.001 | 4.755 nA |
+| Whole pump, tt | 1e-15 | 0.024 | 0.012 | 0.013 | 0.013 | 0.013 | 0.013 | 0.001 | 0.001 | 0.001 | 4.755 nA |
+| Whole pump, ss | 1e-12 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.465 nA |
+| Whole pump, ss | 1e-15 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.465 nA |
+| Whole pump, ff | 1e-12 | 4.257 | 2.019 | 2.293 | 2.293 | 2.271 | 2.293 | 0.271 | 0.268 | 0.271 | 112.229 nA |
+| Whole pump, ff | 1e-15 | 4.257 | 2.020 | 2.294 | 2.294 | 2.273 | 2.294 | 0.271 | 0.268 | 0.271 | 112.229 nA |
 | Stage bench, tt | 1e-12 | 0.024 | 0.010 | 0.011 | 0.011 | 0.011 | 0.011 | 0.001 | 0.001 | 0.001 |  |
 | Stage bench, tt | 1e-15 | 0.024 | 0.011 | 0.013 | 0.013 | 0.013 | 0.013 | 0.001 | 0.001 | 0.001 |  |
 | Stage bench, ss | 1e-12 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |
 | Stage bench, ss | 1e-15 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |  |
-| Stage bench, ff | 1e-12 | 4.267 | 2.023 | 2.298 | 2.298 | 2.275 | 2.298 | 0.271 | 0.268 | 0.271 |  |
-| Stage bench, ff | 1e-15 | 4.267 | 2.024 | 2.299 | 2.299 | 2.277 | 2.299 | 0.271 | 0.268 | 0.271 |  |
+| Stage bench, ff | 1e-12 | 4.268 | 2.023 | 2.298 | 2.298 | 2.276 | 2.298 | 0.271 | 0.268 | 0.271 |  |
+| Stage bench, ff | 1e-15 | 4.268 | 2.024 | 2.299 | 2.299 | 2.277 | 2.299 | 0.271 | 0.268 | 0.271 |  |
 
 No node of the disabled pump stands more than 4.3 mV over VSS, and the two values of gmin give the same point within 2 uV and the same supply current, so the point is the circuit's own and not the simulator's. The ss corner runs at -20 C, where the leakage is under a picoampere.
 
