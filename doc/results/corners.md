@@ -1,8 +1,45 @@
 # Start-up and heavy-load benches over supply and temperature
 
-## Sweep on the decks of this landing
+## Sweep from the disabled operating point
 
-`make corners` was run once on a clean clone of this landing's benches before the heavy deck's last change, with `make mc SEEDS=20` running beside it, so up to 16 simulations shared 8 cores and the CPU figures are those of a loaded machine. The heavy deck of that run ended its run by pausing at edges of ABOVE. Every figure is from the whole pump on the extracted doubler, with the control logic in Icarus, at the default charge floor with the comparators' step-control probes. A run named by the corner's own supply or temperature repeats the corner itself.
+The two halves of `make corners` were run once, one after the other with three cores each (`signoff sim signoff/moundpump.toml sim heavy --corner tt,ss,ff --at vdd=1.1,1.3 -j 3` and the same with `--at temp=-20,85`), on commit 8487157. There the start-up bench starts from the disabled operating point with the comparators' inner nodes and the logic's sense buffers probed, and the heavy-load bench starts as a trim read does and ends at 1.5 us, but the plates were not yet held at VSS while disabled. Every figure is from the whole pump on the extracted doubler, with the control logic in Icarus, on a machine that ran other simulations beside it. A run named by the corner's own supply or temperature repeats the corner itself.
+
+Every one of the 24 runs completed in one attempt, including the start-up and heavy-load runs at ff and -20 C that had stopped in the sweep before. The start-up run at ss and 85 C read 0.418 V of p-well forward bias, over the 0.3 V of fwd_n_startup: a plate lifted on leakage while disabled took its flying node 0.40 V under VSS at enable (design note on plates lifted by leakage). With the plate hold the same run reads 0.219 V (run hold_sim_ss85, `signoff sim signoff/moundpump.toml sim --corner ss --at temp=85`). The rest of the sweep was not repeated with the plate hold. Every other start-up run meets every row that the bench feeds, and every heavy-load run meets the 2.90 V of vhv_heavy.
+
+| Run | Mean VHV | Ripple | Efficiency | Settling | PMOS forward bias | p-well forward bias | READY at the end | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, VDD 1.1 V | 2.9691 V | 67.9 mV | 64.4 % | 3.58 us | 0.134 V | 0.153 V | 1.100 V | 463 s |
+| tt, VDD 1.3 V | 2.9922 V | 52.4 mV | 61.8 % | 3.75 us | 0.157 V | 0.202 V | 1.300 V | 389 s |
+| ss, VDD 1.1 V | 2.9688 V | 86.5 mV | 65.7 % | 4.49 us | 0.149 V | 0.182 V | 1.100 V | 466 s |
+| ss, VDD 1.3 V | 2.9877 V | 64.6 mV | 64.0 % | 4.09 us | 0.139 V | 0.251 V | 1.300 V | 509 s |
+| ff, VDD 1.1 V | 2.9708 V | 66.6 mV | 59.3 % | 2.97 us | 0.146 V | 0.174 V | 1.100 V | 454 s |
+| ff, VDD 1.3 V | 2.9945 V | 46.7 mV | 53.4 % | 3.18 us | 0.169 V | 0.213 V | 1.300 V | 361 s |
+| tt, -20 C | 2.9884 V | 52.8 mV | 67.0 % | 3.92 us | 0.149 V | 0.157 V | 1.200 V | 447 s |
+| tt, 85 C | 2.9886 V | 43.8 mV | 63.8 % | 3.32 us | 0.144 V | 0.214 V | 1.200 V | 445 s |
+| ss, -20 C | 2.9688 V | 86.5 mV | 65.7 % | 4.49 us | 0.149 V | 0.182 V | 1.100 V | 508 s |
+| ss, 85 C | 2.9714 V | 83.9 mV | 63.7 % | 4.03 us | 0.111 V | 0.418 V | 1.100 V | 519 s |
+| ss, 85 C, with the plate hold | 2.9710 V | 85.3 mV | 63.6 % | 3.87 us | 0.126 V | 0.219 V | 1.100 V | 696 s |
+| ff, -20 C | 2.9957 V | 52.8 mV | 58.6 % | 3.83 us | 0.179 V | 0.148 V | 1.300 V | 421 s |
+| ff, 85 C | 2.9945 V | 46.7 mV | 53.4 % | 3.18 us | 0.169 V | 0.213 V | 1.300 V | 420 s |
+
+| Run | Mean VHV at 100 uA | CPU |
+|---|---|---|
+| tt, VDD 1.1 V | 2.9726 V | 67 s |
+| tt, VDD 1.3 V | 2.9888 V | 64 s |
+| ss, VDD 1.1 V | 2.9716 V | 72 s |
+| ss, VDD 1.3 V | 2.9900 V | 71 s |
+| ff, VDD 1.1 V | 2.9745 V | 75 s |
+| ff, VDD 1.3 V | 2.9891 V | 64 s |
+| tt, -20 C, VDD 1.1 V | 2.9742 V | 84 s |
+| tt, 85 C, VDD 1.1 V | 2.9736 V | 87 s |
+| ss, -20 C, VDD 1.1 V | 2.9716 V | 82 s |
+| ss, 85 C, VDD 1.1 V | 2.9720 V | 88 s |
+| ff, -20 C, VDD 1.1 V | 2.9737 V | 79 s |
+| ff, 85 C, VDD 1.1 V | 2.9745 V | 78 s |
+
+## Sweep on the previous landing's decks
+
+`make corners` was run once on a clean clone of the previous landing's benches before its heavy deck's last change, with `make mc SEEDS=20` running beside it, so up to 16 simulations shared 8 cores and the CPU figures are those of a loaded machine. The heavy deck of that run ended its run by pausing at edges of ABOVE. Every figure is from the whole pump on the extracted doubler, with the control logic in Icarus, at the default charge floor with the comparators' step-control probes. A run named by the corner's own supply or temperature repeats the corner itself.
 
 | Run | Mean VHV | Ripple | Efficiency | Settling | PMOS forward bias | p-well forward bias | READY at the end | CPU |
 |---|---|---|---|---|---|---|---|---|
