@@ -210,13 +210,13 @@ that fixed it, on the extracted doubler.
      - major
      - The stage bench's p-well figure has a project row of 0.3 V (stage_forward_bias_n). The solved disabled point was the balanced point of the cross-coupled pairs, where the p-well rested on gmin, because each well's pre-bias follower ran from VDD and was the only source of charge in the disabled pump. The doublers' VDD pin now takes VDDSW, so the follower charges the well only once the macro is enabled, and a weak NMOS gated by ENB holds VIN at VSS while disabled. Every node of the disabled pump then solves to within 4.3 mV of VSS, at the default gmin and at 1e-15 alike, and both benches start from that point. Five earlier attempts, among them p-well and flying-node ties gated by ENB, are in the design note on start-up from the disabled operating point.
      - stage at every corner (stage_forward_bias_n); sim at every corner (fwd_startup, fwd_n_startup); ``doc/results/disabled_state.md``
-     - Stage bench: 0.178, 0.188 and 0.212 V at tt, ss and ff. Start-up bench from the disabled operating point: 0.146, 0.149 and 0.169 V (PMOS) and 0.176, 0.182 and 0.213 V (p-well). The disabled supply current at 85 C fell from 166.4 to 80.3 nA at ff. Runs outside CI named in ``doc/results/disabled_state.md``.
+     - Stage bench: 0.178, 0.188 and 0.212 V at tt, ss and ff. Start-up bench from the disabled operating point: 0.144, 0.150 and 0.168 V (PMOS) and 0.173, 0.182 and 0.214 V (p-well). The disabled supply current at 85 C reads 30.5, 8.7 and 116.9 nA, with the plates held at VSS while disabled (design note on plates lifted by leakage). The operating point at gmin 1e-15 is in ``doc/results/disabled_state.md``, from runs outside CI.
    * - 21
      - The step bench drops EN at 4.5 us and ends 1 us later with VHV still near 2.1 to 2.4 V, counts the PMOS pairs only, and no bench enables a pump whose rail is still charged.
      - major
      - A disable bench of its own starts with the short reset of a trim read, drops EN in regulation at 50 uA, re-enables 0.8 us later with the rail near 2.4 V, disables again 1 us after that, once the first strokes have passed, and runs until VHV is under 0.1 V, failing if it never gets there. The discharge after the second disable runs in a second deck from the first deck's last state, at a 10 ns step ceiling. It counts PMOS and p-well pairs, and each figure has a project row of 0.3 V. The step bench keeps the load step alone.
      - disable at every corner (fwd_disable, fwd_n_disable, fwd_reenable, fwd_n_reenable)
-     - Extracted doubler, tt, ss and ff: 0.004, 0.077 and 0.102 V (PMOS) and 0.031, 0.098 and 0.130 V (p-well) while disabled, and 0.140, 0.105 and 0.161 V (PMOS) and 0.197, 0.184 and 0.243 V (p-well) at re-enable from 2.34, 2.46 and 2.10 V. Every figure moves by under 7 mV between the default charge floor and ``chgtol=1e-16``.
+     - Extracted doubler, tt, ss and ff: 0.129, 0.115 and 0.109 V (PMOS) and 0.155, 0.117 and 0.246 V (p-well) while disabled, and 0.140, 0.103 and 0.161 V (PMOS) and 0.197, 0.185 and 0.243 V (p-well) at re-enable from 2.24, 2.45 and 2.02 V. The figures while disabled were 0.004 to 0.130 V before the plates were held at VSS and before the bench took its short reset (``doc/results/before_after.md``).
    * - 22
      - tt: the no-load estimate reads a first burst that runs all four slices after reset, from a state that still holds stored charge.
      - minor
@@ -232,9 +232,9 @@ that fixed it, on the extracted doubler.
    * - 24
      - ``make test`` took 374 to 434 CPU-minutes, which a 2-core machine cannot give inside CI's 120 minutes.
      - critical
-     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The CKG inverter is four times wider (0.89 ns at ss against the kit cells' largest characterised slew of 2.51 ns), since the cosimulated decks stopped on that edge at the default charge floor (design note on the slow CKG edge). A comparator deciding inside a 1 ns step stopped a trim read at the default floor, because its nodes hold less charge than the floor, so every deck at that floor and the ready and no-load decks include step-control probes that copy each comparator's output and decision node onto a capacitor that draws nothing from the circuit (design note on the comparator decision that escaped the step control). The trim reads then run at the default floor, start on the drawn sample's divider shares with a short reset and the load held off until the boost latch is set, and take whole cycles between falling edges of ABOVE (design note on the steady trim start). Ready and noload run at reltol 1e-3, and the divider, off, logic_views, sim, step, heavy and disable benches end once their figures are in. Taking a sample's reads in one session, and pausing a read at each fall of ABOVE, were tried and dropped.
+     - Each bench prints its own CPU (ngspice and Python), and ``make test`` sums it. The CKG inverter is four times wider (0.89 ns at ss against the kit cells' largest characterised slew of 2.51 ns), since the cosimulated decks stopped on that edge at the default charge floor (design note on the slow CKG edge). A comparator deciding inside a 1 ns step stopped a trim read at the default floor, because its nodes hold less charge than the floor, so every deck at that floor and the ready and no-load decks include step-control probes that copy each comparator's output, decision node, inner inverter nodes and steering node onto capacitors that draw nothing from the circuit, and the co-simulated logic probes its sense buffers the same way (design notes on the comparator decision that escaped the step control and on the stops at ff after a comparator edge). The trim reads then run at the default floor, start on the drawn sample's divider shares with a short reset and the load held off until the boost latch is set, and take whole cycles between falling edges of ABOVE (design note on the steady trim start). Ready and noload run at reltol 1e-3, and the divider, off, logic_views, sim, step, heavy and disable benches end once their figures are in. Taking a sample's reads in one session, and pausing a read at each fall of ABOVE, were tried and dropped.
      - the CPU summary that ``make test`` prints; every whole-pump bench at its corners; tests/test_trim_read.py
-     - The clean-clone run on 8 cores printed 178.5 CPU-minutes for the benches (trim 74.5, sim 31.4), against 415 before on a loaded machine, and ``.ci/run`` printed 180.2 CPU-minutes for the whole of ``make test``. That is at the 180 CPU-minute budget and not under the 140 that leaves room for the model's bench, so the row stays in the pending list (``doc/results/before_after.md``, section CPU).
+     - The clean-clone run on 8 cores printed 171.6 CPU-minutes for the benches (trim 72.1, sim 29.9), against 415 before on a loaded machine, and ``.ci/run`` printed 173.0 CPU-minutes for the whole of ``make test``. That is under the 180 CPU-minute budget but not under the 140 that leaves room for the model's bench, so the row stays in the pending list (``doc/results/before_after.md``, section CPU).
    * - 25
      - The ``make sim`` plot calls the extracted core a schematic.
      - minor

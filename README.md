@@ -45,62 +45,62 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|
-| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.989 V | 2.969 V | 2.994 V | extracted core | met |
-| Settling from enable (t_settle) | 20 us | 3.65 us | 4.49 us | 3.17 us | extracted core | met |
-| PMOS forward bias at start-up from 0 V (fwd_startup) | 0.3 V | 0.146 V | 0.146 V | 0.169 V | extracted core | met |
-| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.089 V | 0.098 V | 0.109 V | extracted core | met |
-| p-well over its n+ terminals at start-up from 0 V (fwd_n_startup) | 0.3 V | 0.177 V | 0.182 V | 0.213 V | extracted core | met |
-| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.103 V | 0.074 V | 0.135 V | extracted core | met |
-| PMOS forward bias while disabled, until the rail is under 0.1 V (fwd_disable) | 0.3 V | 0.004 V | 0.077 V | 0.102 V | extracted core | met |
-| p-well over its n+ terminals while disabled (fwd_n_disable) | 0.3 V | 0.031 V | 0.098 V | 0.130 V | extracted core | met |
-| PMOS forward bias at re-enable with the rail at 2.34, 2.46 and 2.10 V (fwd_reenable) | 0.3 V | 0.140 V | 0.105 V | 0.161 V | extracted core | met |
-| p-well over its n+ terminals at that re-enable (fwd_n_reenable) | 0.3 V | 0.197 V | 0.184 V | 0.243 V | extracted core | met |
-| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.989 to 3.010 V | 2.977 to 2.997 V | 2.992 to 3.011 V | extracted core | met |
-| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 67.2 to 68.8 % | 65.7 to 67.2 % | 54.1 to 55.1 % | extracted core | met |
-| Ripple at the trimmed code, same samples (ripple) | 150 mV | 34 to 37 mV | 64 to 84 mV | 43 to 46 mV | extracted core | met |
+| Mean VHV at 50 uA, code 8 (main_tt, main_corners) | 2.925 to 3.075 V | 2.989 V | 2.969 V | 2.995 V | extracted core | met |
+| Settling from enable (t_settle) | 20 us | 3.64 us | 4.49 us | 3.18 us | extracted core | met |
+| PMOS forward bias at start-up from the disabled state (fwd_startup) | 0.3 V | 0.144 V | 0.150 V | 0.168 V | extracted core | met |
+| PMOS forward bias in the load step (fwd_loadstep) | 0.3 V | 0.089 V | 0.093 V | 0.109 V | extracted core | met |
+| p-well over its n+ terminals at start-up from the disabled state (fwd_n_startup) | 0.3 V | 0.173 V | 0.182 V | 0.214 V | extracted core | met |
+| p-well over its n+ terminals in the load step (fwd_n_loadstep) | 0.3 V | 0.102 V | 0.074 V | 0.134 V | extracted core | met |
+| PMOS forward bias while disabled, until the rail is under 0.1 V (fwd_disable) | 0.3 V | 0.129 V | 0.115 V | 0.109 V | extracted core | met |
+| p-well over its n+ terminals while disabled (fwd_n_disable) | 0.3 V | 0.155 V | 0.117 V | 0.246 V | extracted core | met |
+| PMOS forward bias at re-enable with the rail at 2.24, 2.45 and 2.02 V (fwd_reenable) | 0.3 V | 0.140 V | 0.103 V | 0.161 V | extracted core | met |
+| p-well over its n+ terminals at that re-enable (fwd_n_reenable) | 0.3 V | 0.197 V | 0.185 V | 0.243 V | extracted core | met |
+| Trimmed mean VHV, five samples a corner (vhv_trimmed) | 2.925 to 3.075 V | 2.994 to 3.007 V | 2.969 to 2.988 V | 2.996 to 3.005 V | extracted core | met |
+| Efficiency at the trimmed code, same samples (efficiency) | 45 % | 67.4 to 68.7 % | 65.8 to 68.3 % | 54.4 to 55.0 % | extracted core | met |
+| Ripple at the trimmed code, same samples (ripple) | 150 mV | 35 to 37 mV | 55 to 88 mV | 44 to 46 mV | extracted core | met |
 | Trim verify where one slice just carries 50 uA, 1.14 V (vhv_between_thresholds) | 2.925 to 3.075 V | 2.996 V, code 8, ripple 23 mV | | | extracted core | met |
-| Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.53 % | | | extracted core | met |
-| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.976 V | 2.976 V | 2.977 V | extracted core | met |
+| Untrimmed mean VHV, sigma over mean of five samples (vhv_sigma, stretch) | 1 % | 0.44 % | | | extracted core | met |
+| Mean VHV at 100 uA and 1.1 V (vhv_heavy, stretch) | 2.90 V | 2.973 V | 2.972 V | 2.974 V | extracted core | met |
 | No-load supply current, direct mean over one settled cycle (idd_noload) | 20 uA | 17.33 uA | | | extracted core | met |
-| Disabled supply current at 85 C (idd_off) | 200 nA | 36.5 nA | 9.1 nA | 166.4 nA | extracted core | met |
+| Disabled supply current at 85 C (idd_off) | 200 nA | 30.5 nA | 8.7 nA | 116.9 nA | extracted core | met |
 | READY with every flop forced to 0 and to 1 (ready_reset) | 0.12 V | 0.40 mV, 0.40 mV | | | extracted core | met |
 | Logic views, BASE and BOOST edges (logic_views_base, _boost) | 0.2 ns | 0.145 ns, 0.146 ns | | | extracted core | met |
-| Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.014 mV | | | extracted core | met |
+| Logic views, mean VHV (logic_views_vhv) | 2 mV | 0.013 mV | | | extracted core | met |
 | Divider tap delay (divider_delay) | 20 ns | 4.07 ns | 4.17 ns | 3.95 ns | schematic | met |
 | Divider bow over the 16 codes (divider_bow) | 5 mV | 0.51 mV | 1.34 mV | 2.72 mV | schematic | met |
-| One drawn stage from rest (stage_forward_bias) | 0.3 V | 0.149 V | 0.186 V | 0.165 V | extracted core | met |
-| Its p-well from the disabled operating point (stage_forward_bias_n) | 0.3 V | 0.241 V | 0.318 V | 0.213 V | extracted core | misses at ss, pending |
+| One drawn stage from the disabled state (stage_forward_bias) | 0.3 V | 0.150 V | 0.141 V | 0.170 V | extracted core | met |
+| Its p-well from the disabled operating point (stage_forward_bias_n) | 0.3 V | 0.178 V | 0.188 V | 0.212 V | extracted core | met |
 
-The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The start-up bench starts from 0 V under `uic`. From the disabled operating point that ngspice solves, which is the balanced point of each stage's cross-coupled pairs, it read fwd_startup 0.336 V and fwd_n_startup 0.307 V at ss in runs outside CI, and the drawn stage misses its p-well row from the same point (design note on start-up from the disabled operating point, `doc/results/disabled_state.md`). Both stand in `signoff/pending`. The disable bench drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, drops EN once more 1 us after that, and then runs until VHV is under 0.1 V, which took 10.1, 13.8 and 6.7 us at tt, ss and ff (`doc/results/disable.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.34 uA (`doc/results/noload_direct.md`). A trim read starts with the divider where the operating point puts it, on the drawn sample's own shares, and with the rail 20 mV over its nominal set point until the logic has set the boost latch, so its first cycle is an ordinary regulation cycle, and a sample whose set point lies over that start counts from the first fall after its start-up burst (design note on the steady trim start). The untrimmed spread is therefore that of the drawn divider, 0.53 % against the 0.23 % that the earlier start, which held the divider at its nominal shares, showed. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. `make corners` and `make mc SEEDS=20` ran once on this landing's decks (`doc/results/corners.md` and `mc.md`). The 20 start-up samples completed, with an untrimmed sigma of 0.60 %, and in the corners sweep the start-up and heavy-load runs at ff and -20 C stopped at the default charge floor, which `signoff/pending` lists. The block benches at the crossings of the ranges and `make trim SEEDS=20` are in `doc/results/` from before the CKG driver was widened and before the trim reads took their present start. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The start-up bench and the drawn stage bench start from the operating point of the disabled macro. The doublers' pre-bias followers run from VDDSW, and weak NMOS gated by ENB hold VIN and every plate at VSS while disabled, so every node of the disabled pump solves to within 4.3 mV of VSS, at the default gmin and at 1e-15 alike (design notes on start-up from the disabled operating point and on plates lifted by leakage, `doc/results/disabled_state.md`). The disable bench starts with the short reset of a trim read, drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, drops EN once more 1 us after that, and then runs until VHV is under 0.1 V, which took 10.0, 13.8 and 6.9 us at tt, ss and ff (`doc/results/disable.md`). The discharge after the second disable runs in a second deck from the first deck's last state, at a 10 ns step ceiling. The forward bias while disabled rose to 0.129 to 0.246 V, against 0.004 to 0.130 V before, once the plates were held at VSS while disabled and the bench disabled a pump that had regulated for 0.5 us (`doc/results/before_after.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.34 uA (`doc/results/noload_direct.md`). A trim read starts with the divider where the operating point puts it, on the drawn sample's own shares, and with the rail 20 mV over its nominal set point until the logic has set the boost latch, so its first cycle is an ordinary regulation cycle, and a sample whose set point lies over that start counts from the first fall after its start-up burst (design note on the steady trim start). The untrimmed spread is therefore that of the drawn divider, 0.44 % against the 0.23 % that an earlier start, which held the divider at its nominal shares, showed. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The two halves of `make corners` ran once from the disabled operating point before the plates were held at VSS (`doc/results/corners.md`). Every one of the 24 runs completed, the runs at ff and -20 C among them, and the one miss, 0.418 V of p-well forward bias at ss and 85 C, led to the plate hold and reads 0.219 V with it. `make mc SEEDS=20` ran in full on the previous landing's start from 0 V (`doc/results/mc.md`), with an untrimmed sigma of 0.60 %. The block benches at the crossings of the ranges and `make trim SEEDS=20` are in `doc/results/` from before the CKG driver was widened and before the trim reads took their present start. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
 ## Simulation cost
 
-Each bench prints its own CPU (`cpu_s`), and `make test` sums it. The run of `.ci/run` on a clean clone of this landing, on 8 cores, with one other simulation running during its first minutes, took 29 minutes of wall time, and the benches took the CPU below.
+Each bench prints its own CPU (`cpu_s`), and `make test` sums it. The run of `.ci/run` on a clean clone of this landing, on 8 cores, with up to two other simulations running beside it, took 32.5 minutes of wall time, and the benches took the CPU below.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
 | stage | 3 | 3.3 |
 | comparator | 3 | 1.8 |
-| disable | 3 | 13.1 |
-| divider | 3 | 1.2 |
-| driver | 3 | 2.5 |
-| heavy, pausing at edges of ABOVE | 3 | 7.7 |
-| logic_views | 1 | 8.1 |
-| noload | 1 | 12.8 |
-| off | 3 | 1.7 |
-| power_switch | 3 | 2.5 |
-| ready | 2 | 5.3 |
-| sim | 3 | 31.4 |
-| step | 3 | 9.6 |
-| driver_fast_turn_on fault (driver) | 3 | 3.2 |
-| trim | 16 | 74.5 |
-| sum | | 178.5 |
+| disable, two decks a run | 3 | 10.9 |
+| divider | 3 | 1.3 |
+| driver | 3 | 2.4 |
+| heavy | 3 | 5.0 |
+| logic_views | 1 | 8.8 |
+| noload | 1 | 14.8 |
+| off | 3 | 2.6 |
+| power_switch | 3 | 2.8 |
+| ready | 2 | 5.8 |
+| sim | 3 | 29.9 |
+| step | 3 | 7.8 |
+| driver_fast_turn_on fault (driver) | 3 | 2.4 |
+| trim | 16 | 72.1 |
+| sum | | 171.6 |
 
-The whole of `make test`, with the build, pytest, the LVS and the DRC, took 180.2 CPU-minutes (179.1 user and 1.1 system, from the `times` line of `.ci/run`), which is at the 180 CPU-minutes that a 2-core machine gives in CI's 120 minutes and over the 140 that would leave room for the model's bench, so `signoff/pending` keeps the row. The heavy deck as landed, which runs to a fixed 2.7 us, took 200, 200 and 213 s at tt, ss and ff with eight other simulations on the machine, about 2 CPU-minutes more than the line above.
+The whole of `make test`, with the build, pytest, the LVS and the DRC, took 173.0 CPU-minutes (172.0 user and 1.1 system, from the `times` line of `.ci/run`). That is under the 180 CPU-minutes that a 2-core machine gives in CI's 120 minutes, but not under the 140 that would leave room for the model's bench, so `signoff/pending` keeps the row.
 
-The cosimulated decks (sim, step, heavy, disable and the trim reads) run at ngspice's default charge floor with reltol 1e-3. At that floor the nodes of a regenerating comparator hold less charge than the floor, so a 1 ns step could land inside a decision and stop the run, as one trim read did in the previous landing. Every such deck now includes `benches/probes.sp`, which copies each comparator's output and decision node onto a capacitor that the step control sees, and which draws nothing from the circuit (design note on the comparator decision that escaped the step control). The decks with the logic at transistor level keep `chgtol=1e-16` for the flops' nodes. With the probes, ready and noload run at reltol 1e-3 instead of 1e-4, at about half the CPU, and off and logic_views keep 1e-4. The trim reads start on the sample's own divider shares with the logic's reset shortened, take whole cycles between falling edges of ABOVE from the first, and end once they span 0.6 us (design note on the steady trim start). A tt sample took 238 to 326 s, an ss sample 292 to 346 s and an ff sample 218 to 249 s, against 790 to 890, 1100 to 1500 and 500 to 680 s before. The divider bench runs at a 20 ns step ceiling, the off bench over three clock cycles, logic_views from an enable at 0.2 us over six edges, and sim, step, heavy and disable end once their figures are in (design notes on the divider's step ceiling, the start-up lead-in and the no-load step settings). Pausing a trim read at each fall of ABOVE instead of at fixed times was tried and dropped, because a read of tt sample 2 then stopped at 0.748 us.
+The cosimulated decks (sim, step, heavy, disable and the trim reads) run at ngspice's default charge floor with reltol 1e-3. At that floor the nodes of a regenerating comparator hold less charge than the floor, so a 1 ns step could land inside a decision and stop the run, as one trim read did in the previous landing. Every such deck now includes `benches/probes.sp`, which copies each comparator's output, decision node, inner inverter nodes and hysteresis steering node onto capacitors that the step control sees, and which draws nothing from the circuit, and the co-simulated logic copies the outputs of its ABOVE and LOW sense buffers the same way (design notes on the comparator decision that escaped the step control and on the stops at ff after a comparator edge). The decks with the logic at transistor level keep `chgtol=1e-16` for the flops' nodes. With the probes, ready and noload run at reltol 1e-3 instead of 1e-4, at about half the CPU, and off and logic_views keep 1e-4. The trim reads start on the sample's own divider shares with the logic's reset shortened, take whole cycles between falling edges of ABOVE from the first, and end once they span 0.6 us (design note on the steady trim start). A trim sample took 202 to 350 s of one thread in the clean-clone run of this landing. The divider bench runs at a 20 ns step ceiling, the off bench over three clock cycles, logic_views from an enable at 0.2 us over six edges, and sim, step, heavy and disable end once their figures are in (design notes on the divider's step ceiling, the start-up lead-in and the no-load step settings). The load step is released at 2.2 us and the run ends at 2.6 us, the heavy-load deck starts as a trim read does and ends at 1.5 us (design note on the heavy-load start), and the disable bench hands the discharge after its second disable to a second deck at a 10 ns step ceiling. Pausing a trim read at each fall of ABOVE instead of at fixed times was tried and dropped, because a read of tt sample 2 then stopped at 0.748 us.
 
 ## Use
 

@@ -25,19 +25,19 @@ No node of the disabled pump stands more than 4.3 mV over VSS, and the two value
 
 ## Figures before and after
 
-Before is the README's results table of the previous landing, from the run of `.ci/run` on its clean clone, where the start-up bench started from 0 V under `uic` and the stage bench from the balanced point of the first version below. After comes from the runs named above, on the decks of this landing.
+Before is the README's results table of the previous landing, from the run of `.ci/run` on its clean clone, where the start-up bench started from 0 V under `uic` and the stage bench from the balanced point of the first version below. After is the run of `.ci/run` on a clean clone of this landing.
 
 | Bench and figure | Before tt | Before ss | Before ff | After tt | After ss | After ff |
 |---|---|---|---|---|---|---|
-| sim vhv_mean_v (main_tt, main_corners) | 2.9894 V | 2.9688 V | 2.9937 V | 2.9887 V | 2.9688 V | 2.9945 V |
-| sim t_settle_us (t_settle) | 3.65 us | 4.49 us | 3.17 us | 3.63 us | 4.49 us | 3.18 us |
-| sim vfwd_max_v (fwd_startup) | 0.146 V | 0.146 V | 0.169 V | 0.146 V | 0.149 V | 0.169 V |
-| sim vfwd_n_max_v (fwd_n_startup) | 0.177 V | 0.182 V | 0.213 V | 0.176 V | 0.182 V | 0.213 V |
-| stage vfwd_max_v (stage_forward_bias) | 0.149 V | 0.186 V | 0.165 V | 0.150 V | 0.140 V | 0.171 V |
+| sim vhv_mean_v (main_tt, main_corners) | 2.9894 V | 2.9688 V | 2.9937 V | 2.9894 V | 2.9689 V | 2.9950 V |
+| sim t_settle_us (t_settle) | 3.65 us | 4.49 us | 3.17 us | 3.64 us | 4.49 us | 3.18 us |
+| sim vfwd_max_v (fwd_startup) | 0.146 V | 0.146 V | 0.169 V | 0.144 V | 0.150 V | 0.168 V |
+| sim vfwd_n_max_v (fwd_n_startup) | 0.177 V | 0.182 V | 0.213 V | 0.173 V | 0.182 V | 0.214 V |
+| stage vfwd_max_v (stage_forward_bias) | 0.149 V | 0.186 V | 0.165 V | 0.150 V | 0.141 V | 0.170 V |
 | stage vfwd_n_max_v (stage_forward_bias_n) | 0.241 V | 0.318 V | 0.213 V | 0.178 V | 0.188 V | 0.212 V |
-| off idd_na at 85 C (idd_off) | 36.5 nA | 9.1 nA | 166.4 nA | 23.7 nA | 7.3 nA | 80.3 nA |
+| off idd_na at 85 C (idd_off) | 36.5 nA | 9.1 nA | 166.4 nA | 30.5 nA | 8.7 nA | 116.9 nA |
 
-The start-up from the disabled state reads as the start from 0 V did, because the disabled pump now rests at VSS, which is the state that `uic` assumed. The stage bench's p-well figure falls from 0.318 to 0.188 V at ss, so stage_forward_bias_n is met at every corner. The disabled supply current falls by half at ff, because the followers no longer hold the wells up against leakage (run off_sw, `signoff sim signoff/moundpump.toml off`, schematic blocks). The start-up run at ff and -20 C, which `make corners` takes, read 2.9957 V with 0.179 V of PMOS and 0.148 V of p-well forward bias (run sim_f_ffcold).
+The start-up from the disabled state reads as the start from 0 V did, because the disabled pump now rests at VSS, which is the state that `uic` assumed. The stage bench's p-well figure falls from 0.318 to 0.188 V at ss, so stage_forward_bias_n is met at every corner. The disabled supply current falls at ff, because the followers no longer hold the wells up against leakage, less what the plate hold adds. The start-up run at ff and -20 C, which `make corners` takes, read 2.9957 V with 0.179 V of PMOS and 0.148 V of p-well forward bias before the plate hold (run sim_f_ffcold), and the run at ss and 85 C read 0.219 V of p-well forward bias with it (design note on plates lifted by leakage).
 
 ## The first version's disabled state
 
