@@ -228,7 +228,7 @@ that fixed it, on the extracted doubler.
      - major
      - make installs the package with its extras once, through a stamp file on which every target that runs Python depends, and ``.ci/run`` keeps its tool checks and calls ``make test``.
      - a fresh clone running ``make sim CORNER=tt`` with an empty HOME; the clean-clone run of ``.ci/run``
-     - ``make sim CORNER=tt`` on a fresh clone with an empty HOME installed the package through the stamp and ran the start-up bench: mean VHV 2.9916 V, settling 3.71 us, 744 s of one thread.
+     - ``make sim CORNER=tt`` on a fresh clone of this landing with an empty HOME installed the package through the stamp and ran the start-up bench from the disabled state: mean VHV 2.9894 V, settling 3.64 us, 677 s of one thread, with the plot titled for the extracted doubler.
    * - 24
      - ``make test`` took 374 to 434 CPU-minutes, which a 2-core machine cannot give inside CI's 120 minutes.
      - critical
