@@ -10,7 +10,7 @@ moundpump disable at 50 uA, re-enable with the rail charged, then disable until 
 * the first disable at every corner, where the full reset delay ended at 0.55 us at ss.
 * disable at 0.6 us, re-enable at 1.4 us with the rail still near 2.4 V, disable again at 2.4 us
 * The second disable falls 1 us after the re-enable, once the first strokes have passed (0.36 to
-* 0.66 us after EN rises). The rail has regained its set point by then at tt and ff and stands 0.2 V under it at ss.
+* 0.66 us after EN rises). By then the rail stands 0.01, 0.15 and 0.08 V under its regulated mean at tt, ss and ff.
 * the stimulator stops its load while the macro is disabled
 venable en_source 0 pwl(0 {vdd} 0.6u {vdd} 0.6002u 0 1.4u 0 1.4002u {vdd} 2.4u {vdd} 2.4002u 0)
 renable en_source en 50

@@ -34,7 +34,7 @@ xout_n OUT gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.
 * plate hold
 * The off supply switch lifts the plate on leakage while disabled (0.41 V at ss and 85 C), and the first low stroke after enable
 * then takes its flying node that far under VSS, so a weak nmos on ENB holds the plate at VSS. It sinks nanoamperes and takes
-* microseconds to discharge a plate, so the strokes around a disable are the drivers' own.
+* about 2.6 us to discharge a plate. A 20 um length let the disabled p-well reach 0.32 V over an n+ node at tt.
 xhold_n OUT ENB VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire loads, estimated

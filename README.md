@@ -41,7 +41,7 @@ While EN is low the macro draws leakage only. CLK stops at one always-on gate, V
 
 ## Results
 
-The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, disable, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt. After that run the trim bench was changed to count from the first fall of ABOVE after the load comes on, where it had refused a read whose ABOVE fell earlier. No read of that run did, so its figures stand. The heavy-load deck was also changed after that run, to end at a fixed 2.7 us instead of pausing at edges of ABOVE, because such a pause stopped it at ss and 1.3 V in the corners sweep (design note on the pause at an edge of ABOVE). Its rows come from `signoff sim signoff/moundpump.toml heavy --corner tt,ss,ff` of the deck as landed, on the same loaded machine. `doc/results/before_after.md` compares every figure with the previous landing and explains what moved.
+The doubler is drawn, and every whole-pump bench simulates its extracted netlist (Magic's extraction with the drawn isolbox and the n-well's junction added, `layout/extract.py`) inside schematic blocks for everything else. A row marked extracted therefore ran on the drawn core, and the block rows on the schematic. The whole-pump runs that repeat (sim, step, disable, trim, heavy) take the control logic as its RTL in Icarus through d_cosim behind kit cells at transistor level, and noload, off and ready keep the synthesised logic at transistor level, as the architecture's section "Logic in the whole-pump runs" says. Unless a row names another run, its figures come from the run of `.ci/run` on a clean clone of this landing (bench logs of `signoff run`), in which every whole-pump run completed in one attempt. Only documents and comments changed after that run. `doc/results/before_after.md` compares every figure with the previous landing and explains what moved.
 
 | Row | Limit | tt | ss | ff | Simulated | Status |
 |---|---|---|---|---|---|---|

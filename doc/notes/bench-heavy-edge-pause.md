@@ -4,4 +4,4 @@ The heavy-load deck ended its run on the second rising edge of ABOVE after 1 us,
 
 A pause halts the transient where the comparator decides, and the step after the resume fails inside that decision. The deck therefore runs to a fixed end, past the second counted edge of ABOVE at the slowest corner, and the mean is taken over the whole cycles in the run. With the start of the trim reads that end is 1.5 us (design note on the heavy-load start).
 
-The heavy-load run at ff, -20 C and 1.1 V stopped at 1.425 us with the pausing deck and again with the fixed deck, so that stop is of another kind and is listed with the sweeps.
+The heavy-load run at ff, -20 C and 1.1 V stopped at 1.425 us with the pausing deck and again with the fixed deck, so that stop is of another kind. It ran through once the comparators' inner nodes were probed (design note on the stops at ff after a comparator edge).

@@ -19,7 +19,7 @@ This landing starts the start-up bench from the disabled macro's operating point
 | disable vhv_reenable_v | 2.34 V | 2.46 V | 2.10 V | 2.24 V | 2.45 V | 2.02 V |
 | heavy vhv_mean_v at 1.1 V (vhv_heavy) | 2.9758 V | 2.9757 V | 2.9767 V | 2.9726 V | 2.9716 V | 2.9745 V |
 | trim vhv_mean_v (vhv_trimmed) | 2.989 to 3.010 V | 2.977 to 2.997 V | 2.992 to 3.011 V | 2.994 to 3.007 V | 2.969 to 2.988 V | 2.996 to 3.005 V |
-| trim code | 7 to 9 | 7 to 9 | 7 to 9 | 8 to 9 | 8 to 9 | 8 to 9 |
+| trim code | 7 to 9 over the three corners | | | 8 to 9 | 8 to 9 | 8 to 9 |
 | trim untrimmed sigma (vhv_sigma) | 0.53 % |  |  | 0.44 % |  |  |
 | off idd_na at 85 C (idd_off) | 36.5 nA | 9.1 nA | 166.4 nA | 30.5 nA | 8.7 nA | 116.9 nA |
 | stage vfwd_max_v (stage_forward_bias) | 0.149 V | 0.186 V | 0.165 V | 0.150 V | 0.141 V | 0.170 V |
