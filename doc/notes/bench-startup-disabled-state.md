@@ -20,4 +20,4 @@ The well pre-bias follower of every stage ran from VDD, which stays up while the
 
 The doubler's VDD pin, which feeds only the pre-bias follower, is taken from VDDSW in the slice. The follower now charges the well once VDDSW rises at enable, some 250 ns before the reset is released and the first plate edge. A weak HV NMOS gated by ENB (0.5 by 20 um, about 1 uA) holds VIN at VSS while disabled, since the input switch's off current is otherwise the one charge source left and lifted VIN to 0.23 V at ff and 85 C. The disabled pump then holds no charge, and every node of it solves to within 4.3 mV of VSS at ff and 85 C, and within 25 uV at tt, at the default gmin and at 1e-15 alike, with the same supply current. The levels are in the results on the start-up from the disabled state.
 
-From that point the stage reads 0.188 V of p-well forward bias at ss, and the start-up bench 0.149 V of PMOS and 0.183 V of p-well forward bias at ss. The disabled supply current at 85 C fell from 166 to 80 nA at ff, since the followers no longer hold the wells up against leakage. The plates still floated on leakage, which the sweep over temperature showed at ss and 85 C, and each is now held at VSS as well (design note on plates lifted by leakage), which brought the current at ff back to 117 nA. VIN's pull-down is weak so that it leaves the discharge after disable to VHV's own switch. With it alone, before the plate hold, the disable bench's figures at ss did not move, and in the clean-clone run VIN still stood at 0.96, 0.90 and 0.86 V when VHV reached 0.1 V at tt, ss and ff.
+From that point the stage reads 0.188 V of p-well forward bias at ss, and the start-up bench 0.149 V of PMOS and 0.183 V of p-well forward bias at ss (runs stage_sw and sim_sw_ss of `signoff sim`, extracted doubler and schematic blocks, before the plate hold below). The disabled supply current at 85 C fell from 166 to 80 nA at ff, since the followers no longer hold the wells up against leakage. The plates still floated on leakage, which the sweep over temperature showed at ss and 85 C, and each is now held at VSS as well (design note on plates lifted by leakage), which brought the current at ff back to 117 nA. VIN's pull-down is weak so that it leaves the discharge after disable to VHV's own switch. With it alone, before the plate hold, the disable bench's figures at ss did not move, and in the clean-clone run VIN still stood at 0.96, 0.90 and 0.86 V when VHV reached 0.1 V at tt, ss and ff.

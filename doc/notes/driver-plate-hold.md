@@ -8,6 +8,6 @@ Each driver's last-stage PMOS runs from its supply switch, which is off while di
 
 ## Fix
 
-A minimum-width LV NMOS of 2 um length, gated by ENB, holds each plate at VSS while disabled. It is off while the pump runs and takes about 2.6 us to discharge a plate. With it the same run reads 0.219 V of p-well and 0.126 V of PMOS forward bias (run hold_sim_ss85, `signoff sim signoff/moundpump.toml sim --corner ss --at temp=85`). The disable bench at ss reads 0.115 V of PMOS and 0.117 V of p-well forward bias while disabled, against 0.075 and 0.072 V before, and the disabled supply current at 85 C reads 30.5, 8.7 and 116.9 nA at tt, ss and ff, against 23.7, 7.3 and 80.3 nA, because the supply switches now leak across their full drain voltage. Every row of the driver bench is still met at tt, ss and ff (run hold_driver, 1.83 to 2.22 ns of dead time).
+A minimum-width LV NMOS of 2 um length, gated by ENB, holds each plate at VSS while disabled. It is off while the pump runs and takes about 2.6 us to discharge a plate. With it the same run reads 0.219 V of p-well and 0.126 V of PMOS forward bias (run hold_sim_ss85, `signoff sim signoff/moundpump.toml sim --corner ss --at temp=85`). Every run in this note is one thread on the extracted doubler and the schematic blocks, except the driver bench, which is schematic alone. The disable bench at ss reads 0.115 V of PMOS and 0.117 V of p-well forward bias while disabled, against 0.075 and 0.072 V before, and the disabled supply current at 85 C reads 30.5, 8.7 and 116.9 nA at tt, ss and ff, against 23.7, 7.3 and 80.3 nA, because the supply switches now leak across their full drain voltage. Every row of the driver bench is still met at tt, ss and ff (run hold_driver, 1.83 to 2.22 ns of dead time).
 
 A weaker hold, of 20 um length, raised the disable bench's p-well figure to 0.323 V while disabled and 0.310 V at re-enable at tt (run hold20_disable), over the 0.3 V of their rows, so the hold keeps its 2 um length.
