@@ -37,9 +37,9 @@ CLK ──[gate]── CKG ──> control: enable synchroniser, BASE and BOOST 
 | VHV | output | 3.0 V | regulated output, 0 to 100 uA, 200 pF outside |
 | READY | output | VDD logic | rises at the first trip of the regulation comparator after EN rises, and stays high until EN falls |
 
-READY does not wait for the set point. After a start-up the first trip of ABOVE can come while VHV is still a few percent under its set point, because the capacitors that speed up the divider's taps give FB a share of VHV a little above the string's while the rail rises, and that lead decays with the string over a few microseconds. The 1 us mean of VHV is within 2 % of its final value once the settling time in the Results table (t_settle) has passed.
+READY does not wait for the set point. After a start-up the first trip of ABOVE can come while VHV is still a few percent under its set point, because the capacitors that speed up the divider's taps give FB a share of VHV a little above the string's while the rail rises, and that lead decays with the string over a few microseconds. The 1 us mean of VHV is within 2 % of its final value once the settling time in the Results table (t_settle) has passed. The ready bench checks only that READY stays low while VHV is under 90 % of its set point, so no bench measures VHV at that rise, and the early rise was seen in whole-pump runs on the extracted doubler made outside CI and not kept in `doc/results/`.
 
-Hold EN low until VDD is within 1.1 to 1.3 V. An enable while VDD is under that range starts the pump where a doubler's PMOS junction forward-biases beyond the specification's 0.3 V, because the control leaves reset and the slices clock before the HV well selectors have the gate drive to lift their wells with the flying nodes.
+Hold EN low until VDD is within 1.1 to 1.3 V. An enable while VDD is under that range starts the pump where a doubler's PMOS junction forward-biases beyond the specification's 0.3 V, because the control leaves reset and the slices clock before the HV well selectors have the gate drive to lift their wells with the flying nodes. This was seen in whole-pump runs on the extracted doubler made outside CI and not kept in `doc/results/`, and no bench of the project enables the pump during the VDD ramp.
 
 While EN is low the macro draws leakage only. CLK stops at one always-on gate, VIN and VDDSW are opened, and VHV is discharged through a resistor-limited HV switch. RSTB holds the control logic in reset until VDDSW is back within reach of VDD, so READY cannot wake up high.
 
@@ -75,7 +75,7 @@ The doubler is drawn, and every whole-pump bench simulates its extracted netlist
 | One drawn stage from the disabled state (stage_forward_bias) | 0.3 V | 0.150 V | 0.141 V | 0.170 V | extracted core | met |
 | Its p-well from the disabled operating point (stage_forward_bias_n) | 0.3 V | 0.178 V | 0.188 V | 0.212 V | extracted core | met |
 
-The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The PMOS forward-bias rows of the whole pump read every PMOS of the eight doublers and the VIN and VDDSW switches. The output PMOS of the plate drivers are not in these rows and no bench reads them. At enable a plate can rise ahead of its driver's switched rail, whose supply switch has its gate fed through 200 kohm, so that drain forward-biases into the driver's n-well. The start-up bench and the drawn stage bench start from the operating point of the disabled macro. The doublers' pre-bias followers run from VDDSW, and weak NMOS gated by ENB hold VIN and every plate at VSS while disabled, so every node of the disabled pump solves to within 4.3 mV of VSS, at the default gmin and at 1e-15 alike (design notes on start-up from the disabled operating point and on plates lifted by leakage, `doc/results/disabled_state.md`). The disable bench starts with the short reset of a trim read, drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, drops EN once more 1 us after that, and then runs until VHV is under 0.1 V, which took 10.0, 13.8 and 6.9 us at tt, ss and ff (`doc/results/disable.md`). The discharge after the second disable runs in a second deck from the first deck's last state, at a 10 ns step ceiling. The forward bias while disabled rose to 0.129 to 0.246 V, against 0.004 to 0.130 V before, once the plates were held at VSS while disabled and the bench disabled a pump that had regulated for 0.5 us (`doc/results/before_after.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.34 uA (`doc/results/noload_direct.md`). A trim read starts with the divider where the operating point puts it, on the drawn sample's own shares, and with the rail 20 mV over its nominal set point until the logic has set the boost latch, so its first cycle is an ordinary regulation cycle, and a sample whose set point lies over that start counts from the first fall after its start-up burst (design note on the steady trim start). The untrimmed spread is therefore that of the drawn divider, 0.44 % against the 0.23 % that an earlier start, which held the divider at its nominal shares, showed. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The two halves of `make corners` ran once from the disabled operating point before the plates were held at VSS (`doc/results/corners.md`). Every one of the 24 runs completed, the runs at ff and -20 C among them, and the one miss, 0.418 V of p-well forward bias at ss and 85 C, led to the plate hold and reads 0.219 V with it. `make mc SEEDS=20` ran in full on the previous landing's start from 0 V (`doc/results/mc.md`), with an untrimmed sigma of 0.60 %. The block benches at the crossings of the ranges and `make trim SEEDS=20` are in `doc/results/` from before the CKG driver was widened and before the trim reads took their present start. Every row that misses and every part not built yet stands in `signoff/pending`.
+The block rows of the driver, comparator and power switch ran on the schematic in the same run and were all met. The PMOS forward-bias rows of the whole pump read every PMOS of the eight doublers and the VIN and VDDSW switches. The output PMOS of the plate drivers are not in these rows and no bench reads them. Whole-pump runs on the extracted doubler made outside CI, not kept in `doc/results/`, showed that drain forward-biased into the driver's n-well at enable, when a plate rises ahead of its driver's switched rail, whose supply switch has its gate fed through 200 kohm. The start-up bench and the drawn stage bench start from the operating point of the disabled macro. The doublers' pre-bias followers run from VDDSW, and weak NMOS gated by ENB hold VIN and every plate at VSS while disabled, so every node of the disabled pump solves to within 4.3 mV of VSS, at the default gmin and at 1e-15 alike (design notes on start-up from the disabled operating point and on plates lifted by leakage, `doc/results/disabled_state.md`). The disable bench starts with the short reset of a trim read, drops EN in regulation at 50 uA, enables again 0.8 us later with the rail still charged, drops EN once more 1 us after that, and then runs until VHV is under 0.1 V, which took 10.0, 13.8 and 6.9 us at tt, ss and ff (`doc/results/disable.md`). The discharge after the second disable runs in a second deck from the first deck's last state, at a 10 ns step ceiling. The forward bias while disabled rose to 0.129 to 0.246 V, against 0.004 to 0.130 V before, once the plates were held at VSS while disabled and the bench disabled a pump that had regulated for 0.5 us (`doc/results/before_after.md`). The noload bench starts from a settled no-load state (`benches/noload_state.sp`, generated outside CI by `benches/noload_state.py`) and judges the row by the direct mean over one whole regulation cycle of 8.25 us, with the estimate from its burst beside it, 17.34 uA (`doc/results/noload_direct.md`). A trim read starts with the divider where the operating point puts it, on the drawn sample's own shares, and with the rail 20 mV over its nominal set point until the logic has set the boost latch, so its first cycle is an ordinary regulation cycle, and a sample whose set point lies over that start counts from the first fall after its start-up burst (design note on the steady trim start). The untrimmed spread is therefore that of the drawn divider, 0.44 % against the 0.23 % that an earlier start, which held the divider at its nominal shares, showed. The efficiency figures leave out the control flops' own supply current, since the logic runs in Icarus there, and the noload bench measures it at transistor level. The drawn doubler passes the kit's KLayout DRC with no error and measures 175.8 by 145.8 um (25,632 um2), with 326 fF of wiring capacitance. Its LVS matches in the kit's KLayout deck with the isolbox ring tied to its I terminal, and signoff's own LVS refuses the isolbox, as the pending list says. The n-well's junction to the substrate, which neither the MOS model nor Magic gives, is added to the extracted netlist as 51 fF from its drawn area and perimeter. The two halves of `make corners` ran once from the disabled operating point before the plates were held at VSS (`doc/results/corners.md`). Every one of the 24 runs completed, the runs at ff and -20 C among them, and the one miss, 0.418 V of p-well forward bias at ss and 85 C, led to the plate hold and reads 0.219 V with it. `make mc SEEDS=20` ran in full on the previous landing's start from 0 V (`doc/results/mc.md`), with an untrimmed sigma of 0.60 %. The block benches at the crossings of the ranges and `make trim SEEDS=20` are in `doc/results/` from before the CKG driver was widened and before the trim reads took their present start. Every row that misses and every part not built yet stands in `signoff/pending`.
 
 The pump's MIM is now 162,680 um2 of flying and p-well hold capacitors plus 1,748 um2 in the divider, against the kit's recommended 174,800 um2 a chip (MIM.gR).
 
