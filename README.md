@@ -102,7 +102,7 @@ Each bench prints its own CPU (`cpu_s`), and `make test` sums it. The run of `.c
 | trim | 16 | 72.1 |
 | sum | | 171.6 |
 
-The whole of `make test`, with the build, pytest, the LVS and the DRC, took 173.0 CPU-minutes (172.0 user and 1.1 system, from the `times` line of `.ci/run`). That is under the 180 CPU-minutes that a 2-core machine gives in CI's 120 minutes, but not under the 140 that would leave room for the model's bench, so `signoff/pending` keeps the row. A second run of `.ci/run` on a fresh clone of d936a27, which differs from the first only in comments and documents, with nothing else running on the machine, passed in 25.9 minutes of wall time and printed 149.8 CPU-minutes for the benches (trim 64.5, sim 29.2) and 151.2 for the whole of `make test`. Its clone lay outside the folder that holds the shared lock, so signoff's lock check had nothing to compare there. A third run, on a clean clone of c94d518 beside the shared lock, which changes only the README, with no other run of the project beside it, passed in 30.7 minutes of wall time and printed 180.6 CPU-minutes for the benches (trim 73.7, sim 30.8) and 182.1 for the whole of `make test`, which is over the 180. A fourth run, on a fresh clone of 786891b outside that folder, which differs from c94d518 only in the README and `signoff/pending`, passed in 32.8 minutes and printed 154.2 CPU-minutes for the benches (trim 69.6, sim 29.6) and 155.7 for the whole of `make test`.
+The whole of `make test`, with the build, pytest, the LVS and the DRC, took 173.0 CPU-minutes (172.0 user and 1.1 system, from the `times` line of `.ci/run`). That is under the 180 CPU-minutes that a 2-core machine gives in CI's 120 minutes, but not under the 140 that would leave room for the model's bench, so `signoff/pending` keeps the row. A second run of `.ci/run` on a fresh clone of d936a27, which differs from the first only in comments and documents, with nothing else running on the machine, passed in 25.9 minutes of wall time and printed 149.8 CPU-minutes for the benches (trim 64.5, sim 29.2) and 151.2 for the whole of `make test`. Its clone lay outside the folder that holds the shared lock, so signoff's lock check had nothing to compare there. A third run, on a clean clone of c94d518 beside the shared lock, which changes only the README, with no other run of the project beside it, passed in 30.7 minutes of wall time and printed 180.6 CPU-minutes for the benches (trim 73.7, sim 30.8) and 182.1 for the whole of `make test`, which is over the 180. A fourth run, on a fresh clone of 786891b outside that folder, which differs from c94d518 only in the README and `signoff/pending`, passed in 26.2 minutes and printed 154.2 CPU-minutes for the benches (trim 69.6, sim 29.6) and 155.7 for the whole of `make test`.
 
 The cosimulated decks (sim, step, heavy, disable and the trim reads) run at ngspice's default charge floor with reltol 1e-3. At that floor the nodes of a regenerating comparator hold less charge than the floor, so a 1 ns step could land inside a decision and stop the run, as one trim read did in the previous landing. Every such deck now includes `benches/probes.sp`, which copies each comparator's output, decision node, inner inverter nodes and hysteresis steering node onto capacitors that the step control sees, and which draws nothing from the circuit, and the co-simulated logic copies the outputs of its ABOVE and LOW sense buffers the same way (design notes on the comparator decision that escaped the step control and on the stops at ff after a comparator edge). The decks with the logic at transistor level keep `chgtol=1e-16` for the flops' nodes. With the probes, ready and noload run at reltol 1e-3 instead of 1e-4, at about half the CPU, and off and logic_views keep 1e-4. The trim reads start on the sample's own divider shares with the logic's reset shortened, take whole cycles between falling edges of ABOVE from the first, and end once they span 0.6 us (design note on the steady trim start). A trim sample took 202 to 350 s of one thread in the clean-clone run of this landing. The divider bench runs at a 20 ns step ceiling, the off bench over three clock cycles, logic_views from an enable at 0.2 us over six edges, and sim, step, heavy and disable end once their figures are in (design notes on the divider's step ceiling, the start-up lead-in and the no-load step settings). The load step is released at 2.2 us and the run ends at 2.6 us, the heavy-load deck starts as a trim read does and ends at 1.5 us (design note on the heavy-load start), and the disable bench hands the discharge after its second disable to a second deck at a 10 ns step ceiling. Pausing a trim read at each fall of ABOVE instead of at fixed times was tried and dropped, because a read of tt sample 2 then stopped at 0.748 us.
 
